@@ -1,0 +1,107 @@
+Design review
+=============
+
+This table carries each finding of the plan's design review in our words, with the test or run that covers it, and one more case from a second reading of the plan (R1).
+Where that test comes with a later part of the work, the last column says "not built yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - With X open (current drive) at the tt budget, the terminal model has a real right-half-plane root at +20 to +30 MHz, and a kicked transient grows by e every 7 to 8 ns.
+       The copy at Z has loop gain 2 alpha = 2.2 at DC and 1.1 above G/C, so any lag takes the loop through 1 on the positive real axis.
+       None of over 8,000 parameter points with Rp > 0 was stable, and the AC rows still pass because they linearise about the unstable point.
+     - serious
+     - A stability study comes before any conveyor design (the plan's Stability section).
+       The specified block is still built, its stability rows stay open under the out-of-reach rule if the pole is confirmed at transistor level, and stable cores with the same passives are compared.
+     - Stability study analysis/stability.py, natural frequencies per termination against a behavioural transient within 10%, not built yet.
+       Ringdown rows ring_open, ring_tank, ring_lf and ring_op, not built yet.
+   * - 2
+     - The first ring rows (late over early amplitude at X, at most 1) pass a block whose Z latched at 1.145 V while X stays at 0.601 V (figure 0), and a clipped 49 MHz limit cycle with a 10 pF tank (figure 0.95).
+     - serious
+     - The ring rows in the locked limits now take the residual departure of X, Y and Z from the operating point, the growth with 1 nF at X, and op_shift, which any latch fails.
+     - Ringdown bench with a planted latching case that must fail ring_op, not built yet.
+   * - 3
+     - With Rx = 50 Ohm, Zin(0) = -41.7 Ohm and Re(Zin) stays negative up to 437 kHz (phase 95 deg at 100 kHz).
+       With 470 pF at X a disturbance grows from 0.47 mV to 0.43 V in 360 us, and the phase row sets only a minimum.
+     - serious
+     - A series rppd resistor of at least 2 Rx/(2 alpha - 1) at the pin.
+       New rows passive (phase at most 90 deg) and ring_lf.
+     - Zin row passive and ringdown row ring_lf, not built yet.
+   * - 4
+     - The Z output conductance Gz enters Lp = C alpha beta/(G (G (2 alpha - 1) - Gz)), so lp_over_model = 60/(60 - Gz in uS).
+       Plain Z devices at 55 uA give 7 to 26 uS, which reads 1.13 to 1.7 and fails lp_model, and above about 19 uS Rp turns negative.
+     - serious
+     - A Gz budget of 3 uS with both Z devices cascoded.
+       Gz is measured on the separate conveyor instance and printed.
+     - analysis/derive.py budget table, zin figure gz_us and row lp_model, not built yet.
+   * - 5
+     - A 10 uA peak triangle moves Z by ±0.37 V (±0.41 V at rcmax), down to 0.19 V, where the 5:11 mirror delivers 81 to 84% of its current, so lp_transient fails.
+     - serious
+     - Triangle at 2 uA peak.
+       The linear current range of about ±3 uA goes in the headroom table and the datasheet.
+     - Triangle row lp_transient and the datasheet, not built yet.
+   * - 6
+     - A Miller capacitor returns its current to X outside the copied device, so it counts as Cx.
+       50 MHz needs 0.35 pF, more than the whole 0.25 pF budget, and the buffer as drawn in the plan gives 59.0 deg at tt and 44.8 deg at ss_hot_rcmax at 5 MHz.
+     - serious
+     - Route the compensation current through the copied path, or count it in a Cx budget now cut to 0.2 pF.
+     - Budget model in analysis/derive.py at ss_hot_rcmax and zin row phase, not built yet.
+   * - 7
+     - The Z mirror diode sits at 0.35 V and Z at 0.6 V, so a 1 um mirror reads 10 to 15% high and alpha is 1.23 to 1.28 in circuit.
+       Holding ±0.03 needs L = 4 um, which cuts the mirror bandwidth to 15 to 20 MHz.
+       The primitive mirror row cannot see this, because it holds the output at the input's gate voltage.
+     - serious
+     - Match the diode's VDS to Z with a cascoded or regulated copy, and measure alpha at Z's in-circuit voltage.
+       The alpha bandwidth budget is 100 MHz together with the chosen L.
+     - Mirror part: benches/mirror.spice prints, beside the mirror_ratio figure, the ratio with the output held 0.25 V above the diode's gate voltage (mirror.ratio_hi_error_pct), run by ``signoff run signoff/primitives.toml`` at five corners.
+       Alpha part: the zin measurement of alpha feeding lp_model, not built yet.
+   * - 8
+     - The rppd tempco (tc1 170 ppm/K) makes Lp at ss 125 C and wcs 1.39 times nominal, not 1.33.
+       The phase margin at 5 MHz there is about 1 deg at the budget edges, not 10 deg.
+     - moderate
+     - The budget is rebuilt at every corner with the kit's corner and temperature values, with a beta bandwidth of 45 MHz at ss 125 C and 0.1 pF each for Cy and Cz.
+     - analysis/derive.py budget table and zin row phase at ss_hot_rcmax, not built yet.
+   * - 9
+     - The stretch row lp_nominal cannot be met at the four rcmin corners.
+       There C/G^2 is 0.583 mH and the model gives 0.535 mH, 0.67 of nominal, while raising it needs alpha below 0.985, where Rp is negative.
+     - moderate
+     - None in this release, and the row stays printed as unmet at those corners.
+       Tuning G with switched rppd segments in the next release addresses it.
+     - Zin figure lp_over_nominal, not built yet.
+   * - 10
+     - The z_mirror_one_to_one patch left the PMOS Z source at 2.2 Ib, so Z rails, the run may not converge, and the model divides by 2 alpha - 1 near zero.
+       A crash does not count as a catch.
+     - moderate
+     - The patch scales the PMOS source with the mirror, and the post script prints a finite failing figure for every alpha.
+     - Fault entry z_mirror_one_to_one and a test of the post script at alpha = 0.5 and just either side, not built yet.
+   * - 11
+     - QL from the values in Section IV of "A Novel Grounded Inductor Realization Using a Minimum Number of Active and Passive Components" is 45.58 at 1.59 MHz, which fails a 0.1% test against the paper's 45.5.
+       That figure holds at omega = 1e7 rad/s (45.53).
+     - moderate
+     - The model test evaluates QL at omega = 1e7 rad/s.
+     - analysis/model.tcl tests, not built yet.
+   * - 12
+     - The Rp sign boundary is alpha = (beta + 3)/(2 (1 + beta)), which is 1.0084 at beta = 0.967.
+       A classifier fixed at alpha = 1 calls alpha = 1.001, beta = 0.967 (Rp = -66.6 kOhm) positive-loss.
+     - moderate
+     - The boundary is computed from beta, with cases either side of it at beta = 1 and beta = 0.967.
+     - analysis/model.tcl tests, not built yet.
+   * - 13
+     - With 10 to 12.5 pF on X (ring_tank and the resonator bench), the buffer loop alone keeps only about 15 deg of phase margin.
+     - moderate
+     - The buffer loop is designed for the largest bench load at X, and the tank and resonator benches run at every corner.
+     - Ringdown row ring_tank and the resonator bench, not built yet.
+   * - R1
+     - No bench checks that the inductor reaches its working state after EN rises.
+       A replacement core that is stable at its operating point but also has a saturated state, as a two-amplifier converter can, may sit with EN low for milliseconds with X at high impedance and only a capacitor on it.
+       It then leaks to a rail and stays saturated after EN rises, while settle, bursts and ringdown still pass.
+     - serious
+     - The enable and bursts benches precharge X to each rail (capacitive load) before EN rises, and fail unless X, Y and Z return to the checked operating point.
+     - Enable and bursts benches, not built yet, listed in signoff/pending as a project row.

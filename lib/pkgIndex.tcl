@@ -1,0 +1,1 @@
+package ifneeded primitives 1.0 [list source [file join $dir primitives.tcl]]
