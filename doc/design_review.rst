@@ -60,7 +60,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - serious
      - Match the diode's VDS to Z with a cascoded or regulated copy, and measure alpha at Z's in-circuit voltage.
        The alpha bandwidth budget is 100 MHz together with the chosen L.
-     - Mirror part: benches/mirror.spice prints, beside the mirror_ratio figure, the ratio with the output held 0.25 V above the diode's gate voltage (mirror.ratio_hi_error_pct), run by ``signoff run signoff/primitives.toml`` at five corners.
+     - Mirror part: benches/mirror.spice prints, beside the mirror_ratio figure, the ratio with the output held 0.25 V above the diode's gate voltage, judged by the stretch row mirror_ratio_high of ``signoff run signoff/primitives.toml`` at five corners.
        Alpha part: the zin measurement of alpha feeding lp_model, not built yet.
    * - 8
      - The rppd tempco (tc1 170 ppm/K) makes Lp at ss 125 C and wcs 1.39 times nominal, not 1.33.
@@ -104,4 +104,4 @@ Where that test comes with a later part of the work, the last column says "not b
        It then leaks to a rail and stays saturated after EN rises, while settle, bursts and ringdown still pass.
      - serious
      - The enable and bursts benches precharge X to each rail (capacitive load) before EN rises, and fail unless X, Y and Z return to the checked operating point.
-     - Enable and bursts benches, not built yet, listed in signoff/pending as a project row.
+     - Enable and bursts benches, not built yet. The rule stands beside those benches in signoff/inductor.toml and in the reasons of the pending rows settle and bursts.

@@ -125,8 +125,10 @@ proc primitives::write_netlist {file cell ports devices {subcircuits {}}} {
     return $file
 }
 
-# Unit order for an interdigitated row: spreads the smaller group evenly and
-# symmetrically so the two centroids nearly coincide.
+# Unit order for an interdigitated row: the smaller group goes in mirrored
+# pairs spread over the row, and an odd one in the middle, so the two
+# centroids coincide when that group is even and lie within one unit
+# pitch otherwise.
 proc primitives::interleave {first second} {
     foreach {name count} [list first $first second $second] {
         if {![string is integer -strict $count] || $count < 1} {
@@ -144,9 +146,13 @@ proc primitives::interleave {first second} {
         set count $second
     }
     set order [lrepeat $total $many]
-    for {set k 0} {$k < $count} {incr k} {
+    for {set k 0} {$k < $count / 2} {incr k} {
         set position [expr {int(floor(($k + 0.5) * $total / double($count)))}]
         lset order $position $few
+        lset order [expr {$total - 1 - $position}] $few
+    }
+    if {$count % 2} {
+        lset order [expr {($total - 1) / 2}] $few
     }
     return $order
 }

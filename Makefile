@@ -1,0 +1,44 @@
+# Grounded simulated inductor and its layout primitives, SG13G2.
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+export OMP_NUM_THREADS = 1
+
+.PHONY: all layout signoff signoff-primitives signoff-inductor test test-own clean
+
+all: signoff
+
+# Layout of the primitive sample cells
+
+layout: build/samples.done
+
+build/samples.done: lib/primitives.tcl lib/pkgIndex.tcl lib/extblock.py layout/samples.tcl
+	mkdir -p build/mag build/gds build/netlist
+	$(MAGIC) layout/samples.tcl > build/samples.out 2>&1 || { tail -40 build/samples.out; exit 1; }
+	for gds in build/gds/*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
+	touch $@
+
+# Sign-off
+
+signoff: signoff-primitives signoff-inductor
+
+signoff-primitives: layout
+	signoff run signoff/primitives.toml
+
+signoff-inductor: layout
+	signoff run signoff/inductor.toml
+
+# Own tests, then everything
+
+test-own: layout
+	tclsh tests/primitives.test
+	python3 -m pytest -q tests
+
+test: test-own
+	$(MAKE) all
+
+clean:
+	rm -rf build
