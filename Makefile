@@ -35,6 +35,7 @@ signoff-inductor: layout
 
 test-own: layout
 	tclsh tests/primitives.test
+	tclsh tests/model.test
 	python3 -m pytest -q tests
 
 test: test-own

@@ -40,7 +40,8 @@ Where that test comes with a later part of the work, the last column says "not b
      - serious
      - A Gz budget of 3 uS with both Z devices cascoded.
        Gz is measured on the separate conveyor instance and printed.
-     - analysis/derive.py budget table, zin figure gz_us and row lp_model, not built yet.
+     - The Lp/model column of the budget table in doc/analysis.rst (``python3 analysis/derive.py --budget``), with the closed form tested in tests/test_derive.py.
+       Zin figure gz_us and row lp_model, not built yet.
    * - 5
      - A 10 uA peak triangle moves Z by ±0.37 V (±0.41 V at rcmax), down to 0.19 V, where the 5:11 mirror delivers 81 to 84% of its current, so lp_transient fails.
      - serious
@@ -52,7 +53,8 @@ Where that test comes with a later part of the work, the last column says "not b
        50 MHz needs 0.35 pF, more than the whole 0.25 pF budget, and the buffer as drawn in the plan gives 59.0 deg at tt and 44.8 deg at ss_hot_rcmax at 5 MHz.
      - serious
      - Route the compensation current through the copied path, or count it in a Cx budget now cut to 0.2 pF.
-     - Budget model in analysis/derive.py at ss_hot_rcmax and zin row phase, not built yet.
+     - Budget table in doc/analysis.rst with Cx = 0.2 pF at every corner.
+       Zin row phase, not built yet.
    * - 7
      - The Z mirror diode sits at 0.35 V and Z at 0.6 V, so a 1 um mirror reads 10 to 15% high and alpha is 1.23 to 1.28 in circuit.
        Holding ±0.03 needs L = 4 um, which cuts the mirror bandwidth to 15 to 20 MHz.
@@ -67,7 +69,8 @@ Where that test comes with a later part of the work, the last column says "not b
        The phase margin at 5 MHz there is about 1 deg at the budget edges, not 10 deg.
      - moderate
      - The budget is rebuilt at every corner with the kit's corner and temperature values, with a beta bandwidth of 45 MHz at ss 125 C and 0.1 pF each for Cy and Cz.
-     - analysis/derive.py budget table and zin row phase at ss_hot_rcmax, not built yet.
+     - Budget table in doc/analysis.rst, with the kit's corner and temperature values checked against ngspice in tests/test_derive.py.
+       It gives Lp at ss_hot_rcmax of 1.26 to 1.37 times nominal and a smallest phase of 71.6 deg, which does not reproduce the margin of about 1 deg; that difference stays open until the zin row phase, not built yet, measures it.
    * - 9
      - The stretch row lp_nominal cannot be met at the four rcmin corners.
        There C/G^2 is 0.583 mH and the model gives 0.535 mH, 0.67 of nominal, while raising it needs alpha below 0.985, where Rp is negative.
@@ -80,19 +83,20 @@ Where that test comes with a later part of the work, the last column says "not b
        A crash does not count as a catch.
      - moderate
      - The patch scales the PMOS source with the mirror, and the post script prints a finite failing figure for every alpha.
-     - Fault entry z_mirror_one_to_one and a test of the post script at alpha = 0.5 and just either side, not built yet.
+     - tests/model.test holds finite figures at alpha = 0.5 and just either side.
+       Fault entry z_mirror_one_to_one and the zin post script, not built yet.
    * - 11
      - QL from the values in Section IV of "A Novel Grounded Inductor Realization Using a Minimum Number of Active and Passive Components" is 45.58 at 1.59 MHz, which fails a 0.1% test against the paper's 45.5.
        That figure holds at omega = 1e7 rad/s (45.53).
      - moderate
      - The model test evaluates QL at omega = 1e7 rad/s.
-     - analysis/model.tcl tests, not built yet.
+     - tests/model.test (published-ql) at omega = 1e7 rad/s.
    * - 12
      - The Rp sign boundary is alpha = (beta + 3)/(2 (1 + beta)), which is 1.0084 at beta = 0.967.
        A classifier fixed at alpha = 1 calls alpha = 1.001, beta = 0.967 (Rp = -66.6 kOhm) positive-loss.
      - moderate
      - The boundary is computed from beta, with cases either side of it at beta = 1 and beta = 0.967.
-     - analysis/model.tcl tests, not built yet.
+     - tests/model.test, cases either side of each boundary at beta = 1 and beta = 0.967, and alpha = 1.001 at beta = 0.967.
    * - 13
      - With 10 to 12.5 pF on X (ring_tank and the resonator bench), the buffer loop alone keeps only about 15 deg of phase margin.
      - moderate
