@@ -20,7 +20,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - serious
      - A stability study comes before any conveyor design (the plan's Stability section).
        The specified block is still built, its stability rows stay open under the out-of-reach rule if the pole is confirmed at transistor level, and stable cores with the same passives are compared.
-     - Stability study analysis/stability.py, natural frequencies per termination against a behavioural transient within 10%, not built yet.
+     - Stability study in doc/stability.rst (analysis/stability.py): every bench termination at three corners has a real right-half-plane root, and a kicked behavioural deck agrees with the computed root within 10% (tests/test_stability.py).
        Ringdown rows ring_open, ring_tank, ring_lf and ring_op, not built yet.
    * - 2
      - The first ring rows (late over early amplitude at X, at most 1) pass a block whose Z latched at 1.145 V while X stays at 0.601 V (figure 0), and a clipped 49 MHz limit cycle with a 10 pF tank (figure 0.95).
