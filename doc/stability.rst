@@ -152,3 +152,221 @@ tt              10pF         budget                           1650              
 ==============  ===========  ===============================  ==================  ================
 
 ``python3 -m pytest -s tests/test_stability.py -k kick`` prints both rates for each case, and the test holds them within 10%.
+
+Stable cores
+------------
+
+The specified core, one MICCII- conveyor with alpha = 1.1, has a real root in the right half-plane whenever X is driven from a current source.
+We compare three cores that are stable in principle, each with G in rppd (1/G = 20 kOhm), C in cap_cmim (2 pF) and L = C/G^2 = 0.8 mH.
+``analysis/cores.py`` builds each core as matrices A and B of (A + sB) v = 0 in the form of analysis/stability.py.
+It finds the natural frequencies for every bench termination of ``stability.TERMINATIONS`` and the impedance at the pin with X open, at the corners tt, ss_hot_rcmax and ss_cold_rcmin, with G, C and the pin resistor from ``derive.passives``.
+
+The cores
+~~~~~~~~~
+
+=================  ==========================================================================================
+core               circuit
+=================  ==========================================================================================
+gyrator            Gm1 from X into N, C from N to the reference, and -Gm2 from N back out of X
+gic                Antoniou converter, Z1 X to n2, Z2 n2 to n3, Z3 n3 to n4, Z4 = C n4 to n5, Z5 n5 to the reference
+miccii_inverted    the extended MICCII- model of analysis/stability.py with alpha = -1.1
+=================  ==========================================================================================
+
+Each transconductor of the gyrator is an amplifier that forces its input voltage across an rppd of 1/G, and a copy of the amplifier's output current leaves at the output.
+The second copy is mirrored once more to turn its sign round.
+In the converter, A1 drives n2 and A2 drives n4, Z1, Z2, Z3 and Z5 are 1/G, and Zin = Z1 Z3 Z5/(Z2 Z4) = s C/G^2.
+
+We did not check the literature's drawing of the converter in this run, so we chose its op-amp inputs by the numerical check below.
+``python3 analysis/cores.py inputs`` gives A1 and A2 every pair of X, n3 and n5 in either polarity, at tt with no deliberate loss:
+
+=========  =========  =======  =======  ===================  ===================  ====
+A1 (+, -)  A2 (+, -)  Lp (mH)  QL       root, X open (1/us)  largest root (1/us)  at
+=========  =========  =======  =======  ===================  ===================  ====
+x, n3      n3, n5     0.782    -16.1    +41.00               +41.00               open
+x, n3      n5, n3     0.630    18.5     +124.02              +124.02              open
+n3, x      n3, n5     0.966    20.2     +47.06               +107.31              1nF
+n3, x      n5, n3     0.809    7.1      +63.82               +97.62               1nF
+x, n3      x, n5      0.891    -15.7    +17.90               +17.90               open
+x, n3      n5, x      0.736    25.7     +162.60              +162.60              open
+n3, x      x, n5      0.871    17.4     +43.18               +86.93               1nF
+n3, x      n5, x      0.714    6.2      +94.98               +147.31              1nF
+n3, n5     x, n3      0.784    16.5     +71.12               +99.30               1nF
+n3, n5     n3, x      0.615    15.2     +121.37              +121.37              open
+n5, n3     x, n3      0.988    24.7     +2.22                +2.22                open
+n5, n3     n3, x      0.815    24.9     +64.75               +106.40              1nF
+n3, n5     x, n5      0.874    8.4      +68.92               +84.22               1nF
+n3, n5     n5, x      0.707    8.1      +171.63              +171.63              open
+n5, n3     x, n5      0.901    -1134.0  +2.38                +2.38                open
+n5, n3     n5, x      0.726    632.1    +92.24               +134.60              1nF
+x, n5      x, n3      0.709    8.5      +93.74               +93.74               open
+x, n5      n3, x      0.694    281.1    +127.48              +127.48              open
+n5, x      x, n3      0.914    11.8     -5.70                +10.92               1nF
+n5, x      n3, x      0.897    -135.7   +63.36               +147.36              1nF
+x, n5      n3, n5     0.698    -19.7    +56.49               +56.49               open
+x, n5      n5, n3     0.717    15.7     +167.28              +167.28              open
+n5, x      n3, n5     0.883    17.1     +40.94               +89.74               1nF
+n5, x      n5, n3     0.893    6.6      +34.13               +75.68               1nF
+=========  =========  =======  =======  ===================  ===================  ====
+
+A1 (+ n5, - n3) with A2 (+ X, - n3), both inverting inputs at n3, has the least largest root, +2.22/us with X open.
+We use it.
+
+The gyrator and the converter each need a deliberate loss, a parallel rppd from X to the reference, given as a fraction of G so that it tracks the other resistors.
+The script puts it in the middle of the window between the least loss that keeps every termination stable at the three corners and the greatest that keeps the ql and phase rows, so that both edges have the same margin.
+``python3 analysis/cores.py loss`` prints the window:
+
+=======  ================  ===================  ==========  ==========================
+core     stable above (G)  rows hold below (G)  chosen (G)  loss resistor at tt (kOhm)
+=======  ================  ===================  ==========  ==========================
+gyrator  0.0713            0.2085               0.1399      143
+gic      0.0363            0.1570               0.0967      207
+=======  ================  ===================  ==========  ==========================
+
+The inverted conveyor has no deliberate loss.
+
+Models
+~~~~~~
+
+Every amplifier and transconductor of the gyrator and the converter has the same model.
+The inverted conveyor keeps the budget of analysis/stability.py, a copy pole at 100 MHz, a buffer pole at 50 MHz (45 MHz at ss hot), Rx = 50 Ohm and Gz = 3 uS.
+
+===========================================  =====================================================
+quantity                                     value
+===========================================  =====================================================
+amplifier DC gain                            60 dB
+amplifier gain-bandwidth, dominant pole      50 MHz, 45 MHz at ss hot
+amplifier second pole                        150 MHz
+amplifier output resistance                  5 kOhm
+amplifier input capacitance                  0.1 pF at each input
+capacitance at X                             0.2 pF
+capacitance at each inner node               0.1 pF
+series pin resistor                          100 Ohm of rppd at tt
+current copy of a transconductor             one pole at 100 MHz
+copy output conductance                      3 uS into X, 0.1 uS into N
+===========================================  =====================================================
+
+The copy into N is cascoded, because a conductance at N appears in series with L as Gn/G^2, 400 Ohm per uS, and the budget's 3 uS alone would hold QL below 5.
+
+The supply estimate takes gm/Id = 15 S/A in every device and a 0.5 pF compensation capacitor.
+An input pair then needs 157 uS per side for 50 MHz.
+The output device needs 200 uS for its 5 kOhm, which with about 0.2 pF of node and next input also puts the second pole near 150 MHz.
+The port current is the largest for which no node swings more than 0.3 V from 100 kHz to 5 MHz.
+Each output device is class A and carries the larger of what its gm needs and its peak current at that port current.
+Each copy mirrors the whole current of its output device, and the core has 10 uA of bias.
+
+Results
+~~~~~~~
+
+``python3 analysis/cores.py figures`` gives the largest root over every termination, the figures at the pin with X open at 1 MHz, the phase range from 100 kHz to 5 MHz and the supply estimate:
+
+===============  =============  ===================  ===  =======  ==========  ==========  =====  =========  ===============  ===============  ===========
+core             corner         largest root (1/us)  at   Lp (mH)  Lp/nominal  Lp/(C/G^2)  QL     Rp (kOhm)  phase min (deg)  phase max (deg)  supply (uA)
+===============  =============  ===================  ===  =======  ==========  ==========  =====  =========  ===============  ===============  ===========
+gyrator          tt             -0.083               1nF  0.889    1.11        1.112       16.33  91.6       75.6             86.6             122
+gyrator          ss_hot_rcmax   -0.071               1nF  1.221    1.53        1.105       13.47  103.9      68.2             86.2             119
+gyrator          ss_cold_rcmin  -0.097               1nF  0.644    0.80        1.121       21.08  85.5       73.1             87.4             131
+gic              tt             -0.083               1nF  0.986    1.23        1.232       14.17  88.2       74.5             86.1             84
+gic              ss_hot_rcmax   -0.068               1nF  1.336    1.67        1.209       13.26  111.9      69.4             86.2             80
+gic              ss_cold_rcmin  -0.099               1nF  0.742    0.93        1.293       14.76  69.2       73.0             86.1             88
+miccii_inverted  tt             +599.335             1nF  0.241    0.30        0.301       2.27   4.1        22.8             72.4             74
+miccii_inverted  ss_hot_rcmax   +567.370             1nF  0.315    0.39        0.285       1.97   4.9        17.3             72.6             74
+miccii_inverted  ss_cold_rcmin  +598.257             1nF  0.180    0.22        0.313       2.56   3.3        28.5             72.1             74
+===============  =============  ===================  ===  =======  ==========  ==========  =====  =========  ===============  ===============  ===========
+
+The gyrator and the converter are stable at every termination and corner.
+Their slowest root is always the 1 nF tank, damped mostly by the series loss.
+``python3 analysis/cores.py roots`` prints the roots of every core at every termination.
+Lp lies above C/G^2 in both, in the gyrator by the 0.2 pF of amplifier input and inner node at N, and in the converter by the finite gain-bandwidth of its op-amps.
+
+The inverted conveyor is unstable with 10 pF, 1 nF and the resonator at the pin.
+``python3 analysis/cores.py roots --core miccii_inverted`` prints its roots:
+
+===============  =============  ===========  ===================  ===================  ================
+core             corner         termination  largest root (1/us)  its frequency (MHz)  roots in the RHP
+===============  =============  ===========  ===================  ===================  ================
+miccii_inverted  tt             open         -18.874              0.0                  0
+miccii_inverted  tt             10pF         +387.159             348.8                2
+miccii_inverted  tt             1nF          +599.335             340.7                2
+miccii_inverted  tt             resonator    +428.633             347.7                2
+miccii_inverted  tt             ladder       -8.665               1.0                  0
+miccii_inverted  ss_hot_rcmax   open         -15.360              0.0                  0
+miccii_inverted  ss_hot_rcmax   10pF         +370.721             328.6                2
+miccii_inverted  ss_hot_rcmax   1nF          +567.370             321.1                2
+miccii_inverted  ss_hot_rcmax   resonator    +409.189             327.5                2
+miccii_inverted  ss_hot_rcmax   ladder       -7.275               0.9                  0
+miccii_inverted  ss_cold_rcmin  open         -23.330              0.0                  0
+miccii_inverted  ss_cold_rcmin  10pF         +370.096             357.2                2
+miccii_inverted  ss_cold_rcmin  1nF          +598.257             348.4                2
+miccii_inverted  ss_cold_rcmin  resonator    +414.616             356.0                2
+miccii_inverted  ss_cold_rcmin  ladder       -10.000              0.0                  0
+===============  =============  ===========  ===================  ===================  ================
+
+Its roots in the right half-plane lie near 350 MHz, far above the band.
+
+``python3 analysis/cores.py supply`` gives the parts of the supply estimate at tt:
+
+===============  ======================  ================  ===================  ===========  =========  ==========
+core             port current (uA peak)  input pairs (uA)  output devices (uA)  copies (uA)  bias (uA)  total (uA)
+===============  ======================  ================  ===================  ===========  =========  ==========
+gyrator          8.3                     41.9              28.4                 41.7         10.0       122.1
+gic              5.8                     41.9              31.7                 0.0          10.0       83.6
+miccii_inverted  22.3                    20.9              13.3                 29.3         10.0       73.6
+===============  ======================  ================  ===================  ===========  =========  ==========
+
+Rows
+~~~~
+
+``python3 analysis/cores.py rows`` judges each row at the three corners and reports the least margin.
+A value at a limit meets its row, except for rp, which asks for a positive Rp, and stability, which asks for every root strictly in the left half-plane.
+
+===============  ==========  ============  ===========  =============  =======  =====
+core             row         limit         worst value  at             margin   holds
+===============  ==========  ============  ===========  =============  =======  =====
+gyrator          ql          >= 5          13.5         ss_hot_rcmax   +8.47    yes
+gyrator          rp          > 0 kOhm      85.5         ss_cold_rcmin  +85.5    yes
+gyrator          phase       >= 60 deg     68.2         ss_hot_rcmax   +8.24    yes
+gyrator          passive     <= 90 deg     87.4         ss_cold_rcmin  +2.62    yes
+gyrator          idd_on      <= 200 uA     131          ss_cold_rcmin  +69.2    yes
+gyrator          lp_nominal  0.75 to 1.25  1.53         ss_hot_rcmax   -0.277   no
+gyrator          stable      < 0 1/us      -0.0706      ss_hot_rcmax   +0.0706  yes
+gic              ql          >= 5          13.3         ss_hot_rcmax   +8.26    yes
+gic              rp          > 0 kOhm      69.2         ss_cold_rcmin  +69.2    yes
+gic              phase       >= 60 deg     69.4         ss_hot_rcmax   +9.36    yes
+gic              passive     <= 90 deg     86.2         ss_hot_rcmax   +3.85    yes
+gic              idd_on      <= 200 uA     87.6         ss_cold_rcmin  +112     yes
+gic              lp_nominal  0.75 to 1.25  1.67         ss_hot_rcmax   -0.42    no
+gic              stable      < 0 1/us      -0.0685      ss_hot_rcmax   +0.0685  yes
+miccii_inverted  ql          >= 5          1.97         ss_hot_rcmax   -3.03    no
+miccii_inverted  rp          > 0 kOhm      3.33         ss_cold_rcmin  +3.33    yes
+miccii_inverted  phase       >= 60 deg     17.3         ss_hot_rcmax   -42.7    no
+miccii_inverted  passive     <= 90 deg     72.6         ss_hot_rcmax   +17.4    yes
+miccii_inverted  idd_on      <= 200 uA     73.6         tt             +126     yes
+miccii_inverted  lp_nominal  0.75 to 1.25  0.225        ss_cold_rcmin  -0.525   no
+miccii_inverted  stable      < 0 1/us      599          tt             -599     no
+===============  ==========  ============  ===========  =============  =======  =====
+
+The gyrator and the converter both meet ql, rp, phase, passive, idd_on and stability at every termination, and both miss the stretch row lp_nominal at ss_hot_rcmax.
+At that corner C/G^2 itself is 1.38 times nominal, so no core with L = C/G^2 meets lp_nominal there.
+The converter has the larger margins in phase, passive and idd_on, and the gyrator the larger margin in stability with X open.
+The inverted conveyor misses ql, phase and stability, so it is no candidate.
+
+tests/test_cores.py compares the impedance of the converter and of the gyrator at 1 MHz and 5 MHz with behavioural ngspice decks (tests/cases/cores_gic_ac.spice and cores_gyrator_ac.spice) within 0.1%, and the node voltages and amplifier currents that the supply estimate uses in the same way.
+The growth of the converter kicked with X open and no loss (tests/cases/cores_gic_kick.spice) agrees with its computed root within 5%.
+
+Open cases
+~~~~~~~~~~
+
+* The converter's Lp is 1.21 to 1.29 times C/G^2, set mostly by the op-amps' gain-bandwidth, so Lp tracks the amplifiers over corners. The lp_model row has no model for either candidate yet.
+* The gyrator assumes a cascoded copy into N of 0.1 uS. We have not shown that such a copy fits the 1.2 V supply with the swing at N.
+* The stability margin with the 1 nF termination is 0.07/us at ss_hot_rcmax. We judged only the signs of the roots, not the ring rows' residuals.
+* The loss window and every figure here cover three corners of thirteen.
+* We have not traced the cause of the inverted conveyor's roots near 350 MHz in the budget's lags and the pin's capacitance.
+* The converter's input assignment was chosen numerically and is not checked against the literature's drawing.
+
+Which core
+----------
+
+The specified MICCII- core cannot be made stable at any bench termination within its own model, so its ring rows stay open until the transistor-level ringdown bench confirms or refutes the root.
+In this model the gyrator and the generalised impedance converter each meet every binding row that the model can judge (ql, rp, phase, passive, idd_on and stability at every termination) at the three corners studied, with at least 2.6 degrees of margin on the passive row.
+Neither meets the stretch row lp_nominal at ss_hot_rcmax, where C/G^2 alone is 1.38 times nominal.
+The gyrator's Lp depends less on its amplifiers (1.11 to 1.12 times C/G^2 against 1.21 to 1.29), so we prefer it as the core to build beside the specified block.
