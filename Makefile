@@ -15,9 +15,13 @@ all: signoff
 
 layout: build/samples.done
 
-build/samples.done: lib/primitives.tcl lib/pkgIndex.tcl lib/extblock.py layout/samples.tcl
+LAYOUT_SCRIPTS = layout/samples.tcl layout/pair.tcl layout/resistors.tcl layout/capacitors.tcl
+
+build/samples.done: lib/*.tcl lib/extblock.py $(LAYOUT_SCRIPTS)
 	mkdir -p build/mag build/gds build/netlist
-	$(MAGIC) layout/samples.tcl > build/samples.out 2>&1 || { tail -40 build/samples.out; exit 1; }
+	for script in $(LAYOUT_SCRIPTS); do \
+	    $(MAGIC) $$script > build/$$(basename $$script .tcl).out 2>&1 || { tail -40 build/$$(basename $$script .tcl).out; exit 1; }; \
+	done
 	for gds in build/gds/*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
 	touch $@
 

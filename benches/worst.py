@@ -1,37 +1,67 @@
-"""Largest mirror ratio error of a bench run, for the mirror_ratio row."""
+"""Worst figure over the cells of a bench run, for rows that take one value per run."""
 
 import math
 import os
 import re
 import sys
 
-FIGURE = re.compile(r"^(hi_)?error_([a-z0-9]+)_pct = (.*)$")
+# OUTPUT=PATTERN pairs of the mirror bench, the default
+MIRROR = ["ratio_error_pct=error_*_pct", "ratio_hi_error_pct=hi_error_*_pct"]
 
 
-def read_errors(text):
-    errors = {"": {}, "hi_": {}}
+def parse_specs(arguments):
+    specs = []
+    for argument in arguments:
+        output, _, pattern = argument.partition("=")
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", output) or pattern.count("*") != 1:
+            raise ValueError(f"bad figure spec {argument!r}, want OUTPUT=PREFIX*SUFFIX")
+        prefix, suffix = pattern.split("*")
+        if not prefix or not re.fullmatch(r"[a-z0-9_]*", prefix + suffix):
+            raise ValueError(f"bad figure pattern {pattern!r}")
+        specs.append((output, prefix, suffix))
+    if not specs:
+        raise ValueError("no figure spec")
+    return specs
+
+
+def read_figures(text, specs):
+    figures = {output: {} for output, _, _ in specs}
     for line in text.splitlines():
         line = line.strip()
-        if not re.match(r"^(hi_)?error_", line):
+        candidates = [spec for spec in specs if line.startswith(spec[1])]
+        if not candidates:
             continue
-        match = FIGURE.match(line)
-        if not match:
+        for output, prefix, suffix in candidates:
+            match = re.fullmatch(re.escape(prefix) + r"([a-z0-9]+)" + re.escape(suffix) + r" = (.*)", line)
+            if match:
+                break
+        else:
             raise ValueError(f"unparsed figure line: {line!r}")
-        prefix, cell, value = match.group(1) or "", match.group(2), match.group(3)
+        cell, value = match.group(1), match.group(2)
+        name = f"{prefix}{cell}{suffix}"
         try:
             number = float(value)
         except ValueError:
-            raise ValueError(f"{prefix}error_{cell}_pct is not a number: {value!r}") from None
+            raise ValueError(f"{name} is not a number: {value!r}") from None
         if not math.isfinite(number):
-            raise ValueError(f"{prefix}error_{cell}_pct is not finite: {value!r}")
-        if cell in errors[prefix]:
-            raise ValueError(f"{prefix}error_{cell}_pct printed twice")
-        errors[prefix][cell] = number
-    if not errors[""]:
-        raise ValueError("no error_*_pct figure in the run")
-    if set(errors[""]) != set(errors["hi_"]):
-        raise ValueError("error_*_pct and hi_error_*_pct name different cells")
-    return errors
+            raise ValueError(f"{name} is not finite: {value!r}")
+        if cell in figures[output]:
+            raise ValueError(f"{name} printed twice")
+        figures[output][cell] = number
+    cells = None
+    for output, prefix, suffix in specs:
+        if not figures[output]:
+            raise ValueError(f"no {prefix}*{suffix} figure in the run")
+        if cells is not None and set(figures[output]) != cells:
+            raise ValueError("the figures name different cells")
+        cells = set(figures[output])
+    return figures
+
+
+def read_errors(text):
+    """The mirror bench's figures, keyed as before: '' and 'hi_'."""
+    figures = read_figures(text, parse_specs(MIRROR))
+    return {"": figures["ratio_error_pct"], "hi_": figures["ratio_hi_error_pct"]}
 
 
 def worst(values):
@@ -40,14 +70,15 @@ def worst(values):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    paths = [argument for argument in argv[1:] if "=" not in argument]
+    specs = parse_specs([argument for argument in argv[1:] if "=" in argument] or MIRROR)
+    if len(paths) > 1:
+        raise ValueError("more than one log named")
+    path = paths[0] if paths else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
     with open(path) as handle:
-        errors = read_errors(handle.read())
-    print(f"ratio_error_pct = {worst(errors['']):.6g}")
-    print(f"ratio_hi_error_pct = {worst(errors['hi_']):.6g}")
+        figures = read_figures(handle.read(), specs)
+    for output, _, _ in specs:
+        print(f"{output} = {worst(figures[output]):.6g}")
     return 0
 
 

@@ -547,3 +547,8 @@ proc primitives::enclose {cell inner_result {clearance 0.6} {width 0.36}} {
     write_netlist $build/netlist/$cell.spice $cell [dict get $inner_result ports] $devices
     return [dict merge $inner_result [dict create cell $cell ring [dict get $ring outer]]]
 }
+
+# The other primitives
+foreach part {pair resistors capacitors} {
+    source [file join [file dirname [info script]] $part.tcl]
+}

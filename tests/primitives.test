@@ -198,6 +198,54 @@ test ring-garbled-width {a word for the width refused} -body {
     primitives::ring_args {0 0 10 10} wide
 } -returnCodes error -result {width must be a positive number, got 'wide'}
 
+
+# Pair order
+
+test pair-order-abba {two units per side give ABBA} -body {
+    primitives::pair_order 2 1 0
+} -result {A B B A}
+
+test pair-order-rows {odd rows are swapped} -body {
+    list [primitives::pair_order 4 2 0] [primitives::pair_order 4 2 1]
+} -result {{A B B A} {B A A B}}
+
+test pair-order-centroid {common centroid over all rows} -body {
+    set bad {}
+    foreach {units rows} {2 1 4 1 6 1 2 2 4 2 6 2 8 2 10 2 4 4} {
+        set sum {A 0.0 B 0.0}
+        for {set row 0} {$row < $rows} {incr row} {
+            set order [primitives::pair_order $units $rows $row]
+            foreach unit $order position [lsearch -all $order *] {
+                dict set sum $unit [expr {[dict get $sum $unit] + $position + 100 * $row}]
+            }
+        }
+        if {abs([dict get $sum A] - [dict get $sum B]) > 1e-9} {
+            lappend bad "$units:$rows"
+        }
+    }
+    set bad
+} -result {}
+
+test pair-order-odd-one-row {an odd count in one row refused} -body {
+    primitives::pair_order 3 1 0
+} -returnCodes error -result {pair with 3 units per side in each row needs an even number of rows}
+
+test pair-order-odd-three-rows {an odd count per row over three rows refused} -body {
+    primitives::pair_order 3 3 0
+} -returnCodes error -result {pair with 1 units per side in each row needs an even number of rows}
+
+test pair-order-uneven {units that do not divide into the rows refused} -body {
+    primitives::pair_order 3 2 0
+} -returnCodes error -result {pair units per side (3) must divide into 2 rows}
+
+test pair-order-zero {zero units refused} -body {
+    primitives::pair_order 0 1 0
+} -returnCodes error -result {pair units must be a positive integer, got '0'}
+
+test pair-order-one {one unit per side over two rows passes} -body {
+    list [primitives::pair_order 2 2 0] [primitives::pair_order 2 2 1]
+} -result {{A B} {B A}}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -81,3 +81,27 @@ def test_repeated_figure_fails(tmp_path):
 
 def test_cells_must_match(tmp_path):
     assert run(tmp_path, log({"a": 0.1, "b": 0.1}, {"a": 0.1})).returncode == 1
+
+
+def run_with(tmp_path, text, *specs):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "worst.py"), str(path), *specs],
+                          capture_output=True, text=True)
+
+
+def test_other_figure_both_orders(tmp_path):
+    for text in ("offset_a_mv = 0.2\noffset_b_mv = -0.3\n", "offset_b_mv = -0.3\noffset_a_mv = 0.2\n"):
+        result = run_with(tmp_path, text, "offset_mv=offset_*_mv")
+        assert result.returncode == 0
+        assert result.stdout == "offset_mv = -0.3\n"
+
+
+def test_other_figure_garbled_fails(tmp_path):
+    result = run_with(tmp_path, "offset_a_mv = 0.2\noffset_b_mv = x\n", "offset_mv=offset_*_mv")
+    assert result.returncode == 1
+
+
+@pytest.mark.parametrize("spec", ["offset_mv", "offset_mv=offset_mv", "Offset=offset_*_mv", "x=*_mv"])
+def test_bad_spec_fails(tmp_path, spec):
+    assert run_with(tmp_path, "offset_a_mv = 0.2\n", spec).returncode == 1
