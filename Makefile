@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout signoff signoff-primitives signoff-inductor test test-own clean
+.PHONY: all layout check-rings signoff signoff-primitives signoff-inductor test test-own clean
 
 all: signoff
 
@@ -25,6 +25,13 @@ build/samples.done: lib/*.tcl lib/extblock.py $(LAYOUT_SCRIPTS)
 	for gds in build/gds/*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
 	touch $@
 
+# Our ring enclosure check on every sample cell
+
+SAMPLE_GDS = $(filter-out %_ring.gds %_core.gds %_hierarchy.gds,$(wildcard build/gds/*.gds))
+
+check-rings: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/check_rings.py $(SAMPLE_GDS)
+
 # Sign-off
 
 signoff: signoff-primitives signoff-inductor
@@ -37,7 +44,7 @@ signoff-inductor: layout
 
 # Own tests, then everything
 
-test-own: layout
+test-own: layout check-rings
 	tclsh tests/primitives.test
 	tclsh tests/model.test
 	python3 -m pytest -q tests

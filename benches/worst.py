@@ -24,7 +24,7 @@ def parse_specs(arguments):
     return specs
 
 
-def read_figures(text, specs):
+def read_figures(text, specs, expected=None):
     figures = {output: {} for output, _, _ in specs}
     for line in text.splitlines():
         line = line.strip()
@@ -55,6 +55,10 @@ def read_figures(text, specs):
         if cells is not None and set(figures[output]) != cells:
             raise ValueError("the figures name different cells")
         cells = set(figures[output])
+    if expected is not None and cells != set(expected):
+        missing = sorted(set(expected) - cells)
+        extra = sorted(cells - set(expected))
+        raise ValueError(f"cells missing {missing}, cells not named {extra}")
     return figures
 
 
@@ -70,13 +74,21 @@ def worst(values):
 
 
 def main(argv):
-    paths = [argument for argument in argv[1:] if "=" not in argument]
-    specs = parse_specs([argument for argument in argv[1:] if "=" in argument] or MIRROR)
+    arguments = argv[1:]
+    expected = None
+    if "--cells" in arguments:
+        index = arguments.index("--cells")
+        if index + 1 >= len(arguments) or not re.fullmatch(r"[a-z0-9]+(,[a-z0-9]+)*", arguments[index + 1]):
+            raise ValueError("--cells needs a comma-separated list of cell names")
+        expected = arguments[index + 1].split(",")
+        del arguments[index:index + 2]
+    paths = [argument for argument in arguments if "=" not in argument]
+    specs = parse_specs([argument for argument in arguments if "=" in argument] or MIRROR)
     if len(paths) > 1:
         raise ValueError("more than one log named")
     path = paths[0] if paths else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
     with open(path) as handle:
-        figures = read_figures(handle.read(), specs)
+        figures = read_figures(handle.read(), specs, expected)
     for output, _, _ in specs:
         print(f"{output} = {worst(figures[output]):.6g}")
     return 0

@@ -495,10 +495,10 @@ proc primitives::nwell_ring {cell inner {width 0.36} {net w} {fill 1}} {
         lassign $inner x1 y1 x2 y2
         set well [list [expr {$X1 - $margin}] [expr {$Y1 - $margin}] [expr {$X2 + $margin}] [expr {$Y2 + $margin}]]
         lassign $well W1 V1 W2 V2
-        paint_box nwell $W1 $V1 $W2 [expr {$y1 - $margin}]
-        paint_box nwell $W1 [expr {$y2 + $margin}] $W2 $V2
-        paint_box nwell $W1 $V1 [expr {$x1 - $margin}] $V2
-        paint_box nwell [expr {$x2 + $margin}] $V1 $W2 $V2
+        paint_box nwell $W1 $V1 $W2 [expr {$y1 + $margin}]
+        paint_box nwell $W1 [expr {$y2 - $margin}] $W2 $V2
+        paint_box nwell $W1 $V1 [expr {$x1 + $margin}] $V2
+        paint_box nwell [expr {$x2 - $margin}] $V1 $W2 $V2
     }
     label_at $net metal1 [expr {$X1 + $width / 2.0}] [expr {$Y1 + $width / 2.0}]
     save_cell $cell

@@ -19,7 +19,7 @@ parasitics = "rc"
 [[bench]]
 name = "pair"
 deck = "build/test_pair_offset/pair.spice"
-post = "python3 benches/worst.py offset_mv=offset_*_mv"
+post = "python3 benches/worst.py offset_mv=offset_*_mv --cells ns,nl,ps"
 """
 
 

@@ -105,3 +105,27 @@ def test_other_figure_garbled_fails(tmp_path):
 @pytest.mark.parametrize("spec", ["offset_mv", "offset_mv=offset_mv", "Offset=offset_*_mv", "x=*_mv"])
 def test_bad_spec_fails(tmp_path, spec):
     assert run_with(tmp_path, "offset_a_mv = 0.2\n", spec).returncode == 1
+
+
+def test_named_cells_all_present(tmp_path):
+    text = "error_small_pct = 0.1\nerror_block_pct = -0.2\n"
+    result = run_with(tmp_path, text, "ratio_error_pct=error_*_pct", "--cells", "small,block")
+    assert result.returncode == 0
+    assert result.stdout == "ratio_error_pct = -0.2\n"
+
+
+@pytest.mark.parametrize("cells", ["small,block,large", "small", "small,"])
+def test_named_cells_must_match(tmp_path, cells):
+    text = "error_small_pct = 0.1\nerror_block_pct = -0.2\n"
+    assert run_with(tmp_path, text, "ratio_error_pct=error_*_pct", "--cells", cells).returncode == 1
+
+
+def test_cells_option_needs_a_list(tmp_path):
+    assert run_with(tmp_path, "error_a_pct = 0.1\n", "ratio_error_pct=error_*_pct", "--cells").returncode == 1
+
+
+@pytest.mark.parametrize("value", ["0.5001", "-0.5001"])
+def test_value_just_past_a_limit_kept(tmp_path, value):
+    text = f"error_a_pct = 0.1\nerror_b_pct = {value}\n"
+    result = run_with(tmp_path, text, "ratio_error_pct=error_*_pct")
+    assert result.stdout == f"ratio_error_pct = {value}\n"

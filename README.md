@@ -23,9 +23,11 @@ The build needs Magic 8.3, ngspice, KLayout with its Python module (`$PYTHON_EXE
 |---|---|
 | lib/ | the primitive library, a Tcl package for Magic, and the EXTBlock pass for rppd |
 | layout/ | scripts that build cells from the library |
-| benches/ | ngspice decks for sign-off and their post scripts |
+| benches/ | ngspice decks for sign-off and their post script |
+| analysis/ | the hand analysis, the stability study and the Tcl model |
+| tools/ | our own layout checks |
 | signoff/ | configurations, the copied limits and the pending list |
-| doc/ | design documents and the design review table |
+| doc/ | the primitives, the analysis, the stability study and the design review table |
 | tests/ | own tests, with cases/ for inputs we write and fixtures/ for files taken from elsewhere |
 
 Everything under build/ is made by `make`. The files signoff/*.limits.toml are copies of the specification and are never edited.
