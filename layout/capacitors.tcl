@@ -14,19 +14,7 @@ set samples {
     capacitors_block {w 9.08 rows 4 columns 4}
 }
 
-set only [expr {[info exists ::env(SAMPLES)] ? $::env(SAMPLES) : [dict keys $samples]}]
-set status 0
-dict for {name options} $samples {
-    if {$name ni $only} continue
-    if {[catch {
-        set result [primitives::capacitors ${name}_core {*}$options]
-        primitives::enclose $name $result
-    } message]} {
-        puts stderr "SAMPLE FAILED $name: $::errorInfo"
-        set status 1
-    }
-}
-if {$status} {
+if {[primitives::build_samples primitives::capacitors $samples]} {
     exit 1
 }
 quit -noprompt

@@ -12,19 +12,7 @@ set samples {
     pair_pmos_small {type sg13_lv_pmos w 2 l 1 units 2 rows 1}
 }
 
-set only [expr {[info exists ::env(SAMPLES)] ? $::env(SAMPLES) : [dict keys $samples]}]
-set status 0
-dict for {name options} $samples {
-    if {$name ni $only} continue
-    if {[catch {
-        set result [primitives::pair ${name}_core {*}$options]
-        primitives::enclose $name $result
-    } message]} {
-        puts stderr "SAMPLE FAILED $name: $::errorInfo"
-        set status 1
-    }
-}
-if {$status} {
+if {[primitives::build_samples primitives::pair $samples]} {
     exit 1
 }
 quit -noprompt

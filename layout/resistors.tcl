@@ -30,19 +30,7 @@ set samples [list \
         [list name pin units 1 connect series w $pin_w l $pin_l]]] \
 ]
 
-set only [expr {[info exists ::env(SAMPLES)] ? $::env(SAMPLES) : [dict keys $samples]}]
-set status 0
-dict for {name options} $samples {
-    if {$name ni $only} continue
-    if {[catch {
-        set result [primitives::resistors ${name}_core {*}$options]
-        primitives::enclose $name $result
-    } message]} {
-        puts stderr "SAMPLE FAILED $name: $::errorInfo"
-        set status 1
-    }
-}
-if {$status} {
+if {[primitives::build_samples primitives::resistors $samples]} {
     exit 1
 }
 quit -noprompt

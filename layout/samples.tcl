@@ -16,19 +16,7 @@ set samples {
     pmos_1to2_large   {type sg13_lv_pmos w 4 l 2 input 2 output 4}
 }
 
-set only [expr {[info exists ::env(SAMPLES)] ? $::env(SAMPLES) : [dict keys $samples]}]
-set status 0
-dict for {name options} $samples {
-    if {$name ni $only} continue
-    if {[catch {
-        set result [primitives::mirror ${name}_core {*}$options]
-        primitives::enclose $name $result
-    } message]} {
-        puts stderr "SAMPLE FAILED $name: $::errorInfo"
-        set status 1
-    }
-}
-if {$status} {
+if {[primitives::build_samples primitives::mirror $samples]} {
     exit 1
 }
 quit -noprompt

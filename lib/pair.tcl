@@ -35,14 +35,7 @@ proc primitives::pair {cell args} {
     variable build
     set options [dict merge {type sg13_lv_nmos w 2 l 1 units 2 rows 1 dummies 1} $args]
     dict with options {}
-    if {$type ni {sg13_lv_nmos sg13_lv_pmos}} {
-        error "pair type must be sg13_lv_nmos or sg13_lv_pmos, got '$type'"
-    }
-    check_size w $w
-    check_size l $l
-    if {![string is integer -strict $dummies] || $dummies < 0} {
-        error "dummies must be a non-negative integer, got '$dummies'"
-    }
+    check_units pair $type $w $l $dummies
     pair_order $units $rows 0
 
     # Unit geometry, relative to the active area's lower-left corner

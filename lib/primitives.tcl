@@ -243,6 +243,18 @@ proc primitives::new_cell {cell} {
     load $cell -silent
 }
 
+# Options shared by the MOS primitives
+proc primitives::check_units {primitive type w l dummies} {
+    if {$type ni {sg13_lv_nmos sg13_lv_pmos}} {
+        error "$primitive type must be sg13_lv_nmos or sg13_lv_pmos, got '$type'"
+    }
+    check_size w $w
+    check_size l $l
+    if {![string is integer -strict $dummies] || $dummies < 0} {
+        error "dummies must be a non-negative integer, got '$dummies'"
+    }
+}
+
 # Mirror: one row of unit devices, plus an optional cascode row above it.
 #
 # Nets: in (input, diode-connected through the cascode when there is one),
@@ -252,14 +264,7 @@ proc primitives::mirror {cell args} {
     variable build
     set options [dict merge {type sg13_lv_nmos w 2 l 1 input 1 output 1 dummies 1 cascode 0} $args]
     dict with options {}
-    if {$type ni {sg13_lv_nmos sg13_lv_pmos}} {
-        error "mirror type must be sg13_lv_nmos or sg13_lv_pmos, got '$type'"
-    }
-    check_size w $w
-    check_size l $l
-    if {![string is integer -strict $dummies] || $dummies < 0} {
-        error "dummies must be a non-negative integer, got '$dummies'"
-    }
+    check_units mirror $type $w $l $dummies
     set order [interleave $input $output]
     set columns [concat [lrepeat $dummies D] $order [lrepeat $dummies D]]
 
@@ -546,6 +551,24 @@ proc primitives::enclose {cell inner_result {clearance 0.6} {width 0.36}} {
     }
     write_netlist $build/netlist/$cell.spice $cell [dict get $inner_result ports] $devices
     return [dict merge $inner_result [dict create cell $cell ring [dict get $ring outer]]]
+}
+
+# Builds each sample of a dict of name and options with the given primitive,
+# inside its ring. SAMPLES in the environment picks some. Returns 1 when one
+# failed, after trying the rest.
+proc primitives::build_samples {primitive samples} {
+    set only [expr {[info exists ::env(SAMPLES)] ? $::env(SAMPLES) : [dict keys $samples]}]
+    set status 0
+    dict for {name options} $samples {
+        if {$name ni $only} continue
+        if {[catch {
+            enclose $name [$primitive ${name}_core {*}$options]
+        }]} {
+            puts stderr "SAMPLE FAILED $name: $::errorInfo"
+            set status 1
+        }
+    }
+    return $status
 }
 
 # The other primitives

@@ -246,6 +246,24 @@ test pair-order-one {one unit per side over two rows passes} -body {
     list [primitives::pair_order 2 2 0] [primitives::pair_order 2 2 1]
 } -result {{A B} {B A}}
 
+# Unit options of the MOS primitives
+
+test units-type {another device type refused} -body {
+    primitives::check_units pair rppd 2 1 1
+} -returnCodes error -result {pair type must be sg13_lv_nmos or sg13_lv_pmos, got 'rppd'}
+
+test units-no-dummies {zero dummies pass} -body {
+    primitives::check_units mirror sg13_lv_pmos 2 1 0
+} -result {}
+
+test units-negative-dummies {one dummy below zero refused} -body {
+    primitives::check_units mirror sg13_lv_nmos 2 1 -1
+} -returnCodes error -result {dummies must be a non-negative integer, got '-1'}
+
+test units-zero-length {zero length refused} -body {
+    primitives::check_units pair sg13_lv_nmos 2 0 1
+} -returnCodes error -result {l must be a positive number, got '0'}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

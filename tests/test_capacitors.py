@@ -9,11 +9,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from benchrun import tt_figures  # noqa: E402
 
 # CAPACITORS_CONFIG points a run at another configuration
 CONFIG = os.environ.get("CAPACITORS_CONFIG", "signoff/primitives.toml")
-RUN = (ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.capacitors"
-       / "spec" / "capacitors" / "tt" / "run.log")
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 # Cell, unit side in um, rows and columns, as layout/capacitors.tcl draws them
@@ -51,13 +52,7 @@ def hand_value(side, rows, columns):
 
 @pytest.fixture(scope="module")
 def capacitances():
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, "capacitors", "--corner", "tt", "--samples", "0"],
-        cwd=ROOT, capture_output=True, text=True, env=environment, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^c_([a-z0-9]+)_ff = (\S+)$", RUN.read_text(), re.M)}
+    figures = tt_figures(CONFIG, "capacitors", r"^c_([a-z0-9]+)_ff = (\S+)$")
     assert set(figures) == set(DRAWN)
     return figures
 

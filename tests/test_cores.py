@@ -10,23 +10,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "analysis"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import cores  # noqa: E402
+from benchrun import ngspice  # noqa: E402
 import derive  # noqa: E402
 import stability  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TT = stability.corner("tt")
-
-
-def ngspice(deck, folder):
-    (folder / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)}
-    assert values, result.stdout
-    return values
 
 
 def deck_values(p):

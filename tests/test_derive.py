@@ -10,9 +10,11 @@ import sympy as sp
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "analysis"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import derive  # noqa: E402
 from derive import C, G, alpha, beta, omega, s, y1, y2, y3  # noqa: E402
+from benchrun import ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -99,23 +101,6 @@ def test_design_point_matches_tcl_model():
 
 # Kit values against the kit's own models in ngspice
 
-def ngspice(deck, folder):
-    path = folder / "deck.spice"
-    path.write_text(deck)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
-                            text=True, env=environment, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 @pytest.mark.parametrize("res, cap, temp", [("typ", "typ", 27), ("wcs", "wcs", 125), ("bcs", "bcs", -40)])
 def test_kit_passives(tmp_path, res, cap, temp):
     corner = {"typ": "tt"}.get(res, res)
@@ -123,7 +108,7 @@ def test_kit_passives(tmp_path, res, cap, temp):
     side = derive.cmim_unit_side()
     deck = (CASES / "kit_passives.spice").read_text().format(
         res=res, cap=cap, temp=temp, width=derive.UNIT_WIDTH_UM, length=f"{length:.4f}", side=f"{side:.4f}")
-    values = ngspice(deck, tmp_path)
+    values = ngspice(deck, tmp_path, kit=True)
     expected_r = derive.rppd_resistance(derive.UNIT_WIDTH_UM, float(f"{length:.4f}"), corner, temp)
     expected_c = derive.cmim_capacitance(float(f"{side:.4f}"), 1, {"typ": "tt"}.get(cap, cap), temp)
     assert values["resistance"] == pytest.approx(expected_r, rel=1e-3)

@@ -1,14 +1,14 @@
 """Mirror bench ratio at tt against the drawn unit ratio."""
 
-import os
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RUN = ROOT / "build" / "signoff" / "primitives.sim.mirror" / "spec" / "mirror" / "tt" / "run.log"
+sys.path.insert(0, str(ROOT / "tests"))
+
+from benchrun import tt_figures  # noqa: E402
 
 # Input and output units as layout/samples.tcl draws them
 DRAWN = {
@@ -27,16 +27,7 @@ TOLERANCE = 0.02
 
 @pytest.fixture(scope="module")
 def ratios():
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/primitives.toml", "mirror", "--corner", "tt", "--samples", "0"],
-        cwd=ROOT, capture_output=True, text=True, env=environment, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
-    for line in RUN.read_text().splitlines():
-        match = re.match(r"^ratio_([a-z0-9]+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = tt_figures("signoff/primitives.toml", "mirror", r"^ratio_([a-z0-9]+) = (\S+)$")
     assert set(figures) == set(DRAWN)
     return figures
 

@@ -10,11 +10,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from benchrun import tt_figures  # noqa: E402
 
 # RESISTORS_CONFIG points a run at another configuration
 CONFIG = os.environ.get("RESISTORS_CONFIG", "signoff/primitives.toml")
-RUN = (ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.resistors"
-       / "spec" / "resistors" / "tt" / "run.log")
 
 # Units and connection of each resistor as layout/resistors.tcl draws them
 DRAWN = {
@@ -126,16 +127,7 @@ def test_block_unit_is_ten_kohm():
 
 @pytest.fixture(scope="module")
 def ratios():
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, "resistors", "--corner", "tt", "--samples", "0"],
-        cwd=ROOT, capture_output=True, text=True, env=environment, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
-    for line in RUN.read_text().splitlines():
-        match = re.match(r"^ratio_([a-z0-9]+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = tt_figures(CONFIG, "resistors", r"^ratio_([a-z0-9]+) = (\S+)$")
     assert set(figures) == set(DRAWN)
     return figures
 
