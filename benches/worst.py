@@ -62,12 +62,6 @@ def read_figures(text, specs, expected=None):
     return figures
 
 
-def read_errors(text):
-    """The mirror bench's figures, keyed as before: '' and 'hi_'."""
-    figures = read_figures(text, parse_specs(MIRROR))
-    return {"": figures["ratio_error_pct"], "hi_": figures["ratio_hi_error_pct"]}
-
-
 def worst(values):
     """The value of largest magnitude, sign kept; the first one on a tie."""
     return max(values.values(), key=abs)

@@ -70,7 +70,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - moderate
      - The budget is rebuilt at every corner with the kit's corner and temperature values, with a beta bandwidth of 45 MHz at ss 125 C and 0.1 pF each for Cy and Cz.
      - Budget table in doc/analysis.rst, with the kit's corner and temperature values checked against ngspice in tests/test_derive.py.
-       It gives Lp at ss_hot_rcmax of 1.26 to 1.37 times nominal and a smallest phase of 71.6 deg, which does not reproduce the margin of about 1 deg; that difference stays open until the zin row phase, not built yet, measures it.
+       ``python3 analysis/derive.py --budget`` gives Lp at ss_hot_rcmax of 1.26 to 1.37 times nominal and a smallest phase of 71.6 deg, which does not reproduce the margin of about 1 deg; that difference stays open until the zin row phase, not built yet, measures it.
    * - 9
      - The stretch row lp_nominal cannot be met at the four rcmin corners.
        There C/G^2 is 0.583 mH and the model gives 0.535 mH, 0.67 of nominal, while raising it needs alpha below 0.985, where Rp is negative.

@@ -98,8 +98,8 @@ resistors_block alone         0.33 %       0.2 %      missed
 ============================  ===========  =========  =========
 
 The mirror with its output 0.25 V above the diode's gate voltage reads 10.1 to 13.4% high in plain NMOS mirrors and 0.5 to 2.8% in the cascoded one (stretch rows mirror_ratio_high and mirror_ratio_high_cascode), which is design review finding 7.
-A 2 um wide 10 kOhm unit gave 0.13% on the block's ratio in a side run, at 1.6 times the resistor area, so the block's R1 to R2 spread can meet 0.2% if the area allows.
-In the inductor a 0.33% error in R2 against R1 adds a conductance of about -0.17 uS, which is small beside the 9 uS of the designed Rp.
+A wider 10 kOhm unit would narrow the block's R1 to R2 spread at the cost of resistor area, and no run in the repository has tried one yet.
+In the inductor an error of 0.33% in R2 against R1, the block array's sigma above, adds a conductance of -G times 0.33%, about -0.17 uS,, which is small beside the 9 uS of the designed Rp.
 
 Own checks
 ----------

@@ -2,9 +2,6 @@
 
 lappend auto_path [file join [pwd] lib]
 package require primitives
-random seed 1
-drc off
-crashbackups stop
 
 # The block array is the inductor's 2 pF: sixteen units of 125 fF at tt.
 # The generator draws on a 0.01 um grid, so the unit is 9.08 um rather than

@@ -2,9 +2,6 @@
 
 lappend auto_path [file join [pwd] lib]
 package require primitives
-random seed 1
-drc off
-crashbackups stop
 
 set samples {
     pair_nmos_small {type sg13_lv_nmos w 2 l 1 units 2 rows 1}

@@ -2,9 +2,6 @@
 
 lappend auto_path [file join [pwd] lib]
 package require primitives
-random seed 1
-drc off
-crashbackups stop
 
 # The 10 kohm unit of the inductor block, and its 100 ohm pin resistor.
 # The extraction adds 4.2 ohm to the pin resistor at tt (head contacts,

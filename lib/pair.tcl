@@ -31,21 +31,14 @@ proc primitives::pair_order {units rows row} {
 #
 # Nets: da db (drains), ga gb (gates), s (common source), b (body).
 proc primitives::pair {cell args} {
-    variable active_origin
     variable build
     set options [dict merge {type sg13_lv_nmos w 2 l 1 units 2 rows 1 dummies 1} $args]
     dict with options {}
     check_units pair $type $w $l $dummies
     pair_order $units $rows 0
 
-    # Unit geometry, relative to the active area's lower-left corner
-    set width [expr {$l + 0.68}]
-    set pitch [expr {$width + 0.6}]
-    lassign [dict get $active_origin $type] offset_x offset_y
-    set stripe_low 0.07
-    set stripe_high [expr {$w - 0.07}]
-    set pad_low [expr {$w + 0.14}]
-    set pad_high [expr {$w + 0.30}]
+    set geometry [unit_geometry $type $w $l]
+    dict with geometry {}
     set gate_y [expr {$pad_low + 0.13}]
 
     # Buses of a row, relative to its base: below it s, da and db, above it ga and gb

@@ -255,12 +255,24 @@ proc primitives::check_units {primitive type w l dummies} {
     }
 }
 
+# Geometry of one MOS unit from the kit's generator, relative to its active
+# area's lower-left corner: unit width and pitch, the generator's offset,
+# the metal1 stripes' ends and the gate pad's bottom and top.
+proc primitives::unit_geometry {type w l} {
+    variable active_origin
+    lassign [dict get $active_origin $type] offset_x offset_y
+    set width [expr {$l + 0.68}]
+    return [dict create width $width pitch [expr {$width + 0.6}] \
+        offset_x $offset_x offset_y $offset_y \
+        stripe_low 0.07 stripe_high [expr {$w - 0.07}] \
+        pad_low [expr {$w + 0.14}] pad_high [expr {$w + 0.30}]]
+}
+
 # Mirror: one row of unit devices, plus an optional cascode row above it.
 #
 # Nets: in (input, diode-connected through the cascode when there is one),
 # out, s (common source), b (body), cas (cascode gates, cascode only).
 proc primitives::mirror {cell args} {
-    variable active_origin
     variable build
     set options [dict merge {type sg13_lv_nmos w 2 l 1 input 1 output 1 dummies 1 cascode 0} $args]
     dict with options {}
@@ -268,14 +280,8 @@ proc primitives::mirror {cell args} {
     set order [interleave $input $output]
     set columns [concat [lrepeat $dummies D] $order [lrepeat $dummies D]]
 
-    # Unit geometry, relative to the active area's lower-left corner
-    set width [expr {$l + 0.68}]
-    set pitch [expr {$width + 0.6}]
-    lassign [dict get $active_origin $type] offset_x offset_y
-    set stripe_low 0.07
-    set stripe_high [expr {$w - 0.07}]
-    set pad_low [expr {$w + 0.14}]
-    set pad_high [expr {$w + 0.30}]
+    set geometry [unit_geometry $type $w $l]
+    dict with geometry {}
     set row_height [expr {$w + 1.1}]
 
     new_cell $cell
@@ -557,6 +563,9 @@ proc primitives::enclose {cell inner_result {clearance 0.6} {width 0.36}} {
 # inside its ring. SAMPLES in the environment picks some. Returns 1 when one
 # failed, after trying the rest.
 proc primitives::build_samples {primitive samples} {
+    random seed 1
+    drc off
+    crashbackups stop
     set only [expr {[info exists ::env(SAMPLES)] ? $::env(SAMPLES) : [dict keys $samples]}]
     set status 0
     dict for {name options} $samples {

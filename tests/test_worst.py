@@ -10,6 +10,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import worst  # noqa: E402
 
 
+def mirror_figures(text):
+    return worst.read_figures(text, worst.parse_specs(worst.MIRROR))
+
+
 def log(errors, hi_errors):
     lines = ["ratio_a = 1.0", "Circuit: mirror"]
     for cell, value in errors.items():
@@ -29,15 +33,15 @@ def run(tmp_path, text):
 
 
 def test_largest_magnitude_first_order():
-    errors = worst.read_errors(log({"a": 1.5, "b": -2.5}, {"a": 0.1, "b": 0.2}))
-    assert worst.worst(errors[""]) == -2.5
-    assert worst.worst(errors["hi_"]) == 0.2
+    errors = mirror_figures(log({"a": 1.5, "b": -2.5}, {"a": 0.1, "b": 0.2}))
+    assert worst.worst(errors["ratio_error_pct"]) == -2.5
+    assert worst.worst(errors["ratio_hi_error_pct"]) == 0.2
 
 
 def test_largest_magnitude_second_order():
-    errors = worst.read_errors(log({"b": -2.5, "a": 1.5}, {"b": 0.2, "a": 0.1}))
-    assert worst.worst(errors[""]) == -2.5
-    assert worst.worst(errors["hi_"]) == 0.2
+    errors = mirror_figures(log({"b": -2.5, "a": 1.5}, {"b": 0.2, "a": 0.1}))
+    assert worst.worst(errors["ratio_error_pct"]) == -2.5
+    assert worst.worst(errors["ratio_hi_error_pct"]) == 0.2
 
 
 def test_positive_beats_smaller_negative_both_orders():
