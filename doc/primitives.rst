@@ -26,6 +26,55 @@ rppd gets bar 0 (CntB.h1) and no generator guard ring, and lib/extblock.py adds 
 Via stacks get a Metal2 landing of 0.30 by 0.50 um (M2.d), and the resistor array draws its own vias on Metal2 tracks instead of the generator's.
 cap_cmim refuses guard 1, which would make it a cap_rfcmim.
 
+Accepted sizes
+--------------
+
+Each proc checks its arguments before it draws, and refuses a size it cannot draw clean with an error that names the limit.
+The lower limits of w and l are the kit generators' own, except the MOS unit width, where the generator widens the diffusion around the contacts below 0.30 um and moves the gate pad, which the unit geometry does not follow.
+
+==============  ===============  ===========================================  ==================================================
+proc            parameter        accepted                                     refused with
+==============  ===============  ===========================================  ==================================================
+device          w (MOS)          0.15 um and up                               the kit's sg13_lv_nmos or sg13_lv_pmos limit
+device          l (MOS)          0.13 um and up                               the kit's limit
+device          w, l (rppd)      0.5 um and up                                the kit's rppd limit
+device          w, l (cap_cmim)  2.0 to 30 um                                 the kit's cap_cmim limit
+device          guard            0 for cap_cmim                               "becomes a cap_rfcmim"
+mirror, pair    type             sg13_lv_nmos or sg13_lv_pmos                 the type named
+mirror, pair    w                0.30 um and up                               the generator's contact width
+mirror, pair    l                0.13 um and up                               the kit's limit
+mirror, pair    dummies          a whole number from 0                        "non-negative integer"
+mirror          input, output    whole numbers from 1                         "positive integer"
+mirror          cascode          a Tcl boolean                                Tcl's own error
+pair            units, rows      whole numbers from 1, units divisible by     the count that does not divide or pair
+                                 rows, an even row count where units per
+                                 row is odd
+resistors       w, l             0.5 um and up, for the row and for each      the kit's rppd limit
+                                 resistor of its own size
+resistors       dummies          a whole number from 0, and a matched row     "dummies need a matched row"
+                                 when it is above 0
+resistors       resistors        a non-empty list of name, units (from 1),    the entry and the key at fault
+                                 connect (series or parallel), and w with l
+                                 or neither
+capacitors      w, l             square, 2.3 to 30 um on a 0.01 um grid       the range or the grid
+capacitors      rows, columns    whole numbers from 1                         "positive integer"
+substrate_ring  inner box        four numbers, x2 above x1 and y2 above y1    "empty" or "non-number"
+nwell_ring      width            0.30 um and up, a contact row                "below the 0.30 um a contact row needs"
+==============  ===============  ===========================================  ==================================================
+
+No upper limit is set on a MOS unit or an rppd unit.
+The largest drawn in a signed-off sample is a MOS unit of w 4 and l 2 and an rppd of w 3.
+Within these ranges the drawn spacing follows the rules at every size.
+A dummy's drain, gate and source are tied by one Metal1 box over the whole unit.
+Via squares on a drain or source stripe are lowered below w/2 where the unit is too narrow for them to clear the gate pad.
+The pair's gate vias, and the cascode mirror's lower gate via, stand over the source stripe, where they clear the drain's via at every l, and a cascode input column takes its drain and gate on one Metal3 riser.
+Dummy columns of a cascode mirror get no link vias.
+Capacitor columns of units under 2.8 um stand further apart, so that their TopMetal2 strips keep 2.0 um.
+
+``make draw SEED=N`` draws 34 random sizes over these ranges (layout/draw.tcl) and runs drc, lvs and pex on them.
+It is a score and gates nothing.
+With seeds 1, 2 and 3 all 102 cells passed.
+
 The mirror and pair orders
 --------------------------
 
@@ -37,7 +86,7 @@ Sample cells
 ------------
 
 Each sample is a primitive inside its ring, NMOS, resistors and capacitors in a substrate ring and PMOS in an n-well ring.
-``make layout`` builds them with layout/samples.tcl, layout/pair.tcl, layout/resistors.tcl and layout/capacitors.tcl.
+``make layout`` builds them with layout/samples.tcl, layout/pair.tcl, layout/resistors.tcl, layout/capacitors.tcl and layout/sweep.tcl.
 The areas are those of ``signoff run signoff/primitives.toml``.
 
 ===================  ======================================================  ============
@@ -59,6 +108,22 @@ resistors_block      R1 two 10 kOhm units in series, R2 one, the pin         607
 capacitors_small     2 by 3 units of 6 um                                    1386.2
 capacitors_block     4 by 4 units of 9.08 um, the block's 2 pF               4467.6
 ===================  ======================================================  ============
+
+layout/sweep.tcl adds one sample just inside each limit that a random draw of 24 accepted sizes once found drawn with errors.
+
+========================  ======================================================  ============
+cell                      contents                                                area (um2)
+========================  ======================================================  ============
+sweep_mirror_short        NMOS mirror 1:2, w 1 l 0.13: dummy and diode ties       48.725
+sweep_mirror_narrow       PMOS mirror 1:1, w 0.30 l 0.13: the smallest unit       46.248
+sweep_cascode_short       NMOS cascode mirror 1:2, w 2 l 0.13                     87.503
+sweep_cascode_middle      PMOS cascode mirror 2:1, w 1 l 0.40                     97.982
+sweep_cascode_narrow      NMOS cascode mirror 2:1, w 0.30 l 1                     89.204
+sweep_pair_shorted        PMOS pair, w 0.45 l 0.19, which once shorted db to gb   85.464
+sweep_pair_smallest       NMOS pair over two rows, w 0.30 l 0.13                  114.48
+sweep_capacitors_small    1 by 2 units of 2.3 um                                  297.37
+sweep_resistors_smallest  rppd w 0.5 l 0.5, R1 two in series, R2 one              41.545
+========================  ======================================================  ============
 
 The block's 10 kOhm unit is 1 um wide and 38.65 um long, from the kit's rppd model.
 Its pin resistor is one rppd of its own, 3 um wide and 0.84 um long.

@@ -58,10 +58,14 @@ proc primitives::capacitors {cell args} {
     set margin 0.84
     set near 0.1
     set far 0.6
-    foreach {axis count} [list x $columns y $rows] {
+
+    # Columns of small units stand further apart, so that their 2 um
+    # TopMetal2 strips keep TM2.b's 2.0 um.
+    set near_x [expr {max($near, 2.0 + 2.0 - $footprint)}]
+    foreach {axis count step} [list x $columns $near_x y $rows $near] {
         set positions [list $margin [expr {$margin + $footprint + $far}]]
         for {set k 1} {$k < $count} {incr k} {
-            lappend positions [expr {[lindex $positions end] + $footprint + $near}]
+            lappend positions [expr {[lindex $positions end] + $footprint + $step}]
         }
         lappend positions [expr {[lindex $positions end] + $footprint + $far}]
         set $axis $positions

@@ -64,7 +64,6 @@ proc primitives::pair {cell args} {
             set x [expr {$column * $pitch}]
             device $type u${row}_$column [expr {$x - $offset_x}] [expr {$base - $offset_y}] w $w l $l
             set drain_x [expr {$x + 0.15}]
-            set centre [expr {$x + $width / 2.0}]
 
             # Sources down to the source bus
             paint_box metal1 [expr {$x + $width - 0.28}] [expr {$base - 0.6}] [expr {$x + $width - 0.02}] [expr {$base + $stripe_low + 0.1}]
@@ -72,23 +71,24 @@ proc primitives::pair {cell args} {
             switch -- $kind {
                 D {
                     # Dummies: drain, gate and source tied to s
-                    paint_box metal1 [expr {$x + 0.02}] [expr {$base + $stripe_high}] [expr {$x + 0.40}] [expr {$base + $pad_high}]
-                    paint_box metal1 [expr {$x + $width - 0.40}] [expr {$base + $stripe_high}] [expr {$x + $width - 0.02}] [expr {$base + $pad_high}]
+                    dummy_tie $x $base $geometry
                     paint_box metal1 [expr {$x + 0.02}] [expr {$base - 0.6}] [expr {$x + 0.28}] [expr {$base + $stripe_low + 0.1}]
                     set nets {s s s b}
                 }
                 A {
-                    via1 $drain_x [expr {$base + $w / 2.0}]
-                    paint_box metal2 [expr {$drain_x - 0.13}] [expr {$base - 1.2}] [expr {$drain_x + 0.13}] [expr {$base + $w / 2.0}]
-                    via1 $centre [expr {$base + $gate_y}]
-                    paint_box metal2 [expr {$centre - 0.13}] [expr {$base + $gate_y}] [expr {$centre + 0.13}] [expr {$base + $w + 1.1}]
+                    via1 $drain_x [expr {$base + $via_y}]
+                    paint_box metal2 [expr {$drain_x - 0.13}] [expr {$base - 1.2}] [expr {$drain_x + 0.13}] [expr {$base + $via_y}]
+                    set gate_x [gate_landing $x $base $geometry]
+                    via1 $gate_x [expr {$base + $gate_y}]
+                    paint_box metal2 [expr {$gate_x - 0.13}] [expr {$base + $gate_y}] [expr {$gate_x + 0.13}] [expr {$base + $w + 1.1}]
                     set nets {da ga s b}
                 }
                 B {
-                    via12 $drain_x [expr {$base + $w / 2.0}]
-                    paint_box metal3 [expr {$drain_x - 0.15}] [expr {$base - 1.8}] [expr {$drain_x + 0.15}] [expr {$base + $w / 2.0}]
-                    via12 $centre [expr {$base + $gate_y}]
-                    paint_box metal3 [expr {$centre - 0.15}] [expr {$base + $gate_y}] [expr {$centre + 0.15}] [expr {$base + $w + 1.8}]
+                    via12 $drain_x [expr {$base + $via_y}]
+                    paint_box metal3 [expr {$drain_x - 0.15}] [expr {$base - 1.8}] [expr {$drain_x + 0.15}] [expr {$base + $via_y}]
+                    set gate_x [gate_landing $x $base $geometry]
+                    via12 $gate_x [expr {$base + $gate_y}]
+                    paint_box metal3 [expr {$gate_x - 0.15}] [expr {$base + $gate_y}] [expr {$gate_x + 0.15}] [expr {$base + $w + 1.8}]
                     set nets {db gb s b}
                 }
             }

@@ -16,6 +16,14 @@ namespace eval primitives {
         rppd         {ports {1 2 bn} sizes {w l b}}
         cap_cmim     {ports {plus minus} sizes {w l}}
     }
+
+    # Smallest sizes of the kit's generators
+    variable minimum {
+        sg13_lv_nmos {w 0.15 l 0.13}
+        sg13_lv_pmos {w 0.15 l 0.13}
+        rppd         {w 0.5 l 0.5}
+        cap_cmim     {w 2.0 l 2.0}
+    }
 }
 
 # Netlist writer (runs without Magic)
@@ -29,6 +37,27 @@ proc primitives::check_size {name value} {
     if {![string is double -strict $value] || $value <= 0} {
         error "$name must be a positive number, got '$value'"
     }
+}
+
+proc primitives::check_range {name value low high reason} {
+    check_size $name $value
+    if {$value < $low - 1e-9} {
+        error "$name must be at least $low um ($reason), got $value"
+    }
+    if {$high ne "" && $value > $high + 1e-9} {
+        error "$name must be at most $high um ($reason), got $value"
+    }
+}
+
+# Below the kit's minimum the generator raises the size with only a printed
+# line, so the netlist would carry a size that is not drawn.
+proc primitives::check_kit_size {type key value {label ""}} {
+    variable minimum
+    if {$label eq ""} {
+        set label $key
+    }
+    set high [expr {$type eq "cap_cmim" ? 30 : ""}]
+    check_range $label $value [dict get $minimum $type $key] $high "the kit's $type limit"
 }
 
 # A device record is a dict: name, model, nets (in the model's port order)
@@ -190,17 +219,17 @@ proc primitives::device {type name x y args} {
     set options [dict create {*}$args]
     switch -- $type {
         sg13_lv_nmos - sg13_lv_pmos {
-            foreach key {w l} { check_size $key [dict get $options $key] }
+            foreach key {w l} { check_kit_size $type $key [dict get $options $key] }
             set parameters [dict merge {nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 guard 0} $options]
         }
         rppd {
-            foreach key {w l} { check_size $key [dict get $options $key] }
+            foreach key {w l} { check_kit_size $type $key [dict get $options $key] }
             # bar 0 for CntB.h1; the ring of the primitive replaces the
             # generator's own guard ring. extblock.py adds EXTBlock to the GDS.
             set parameters [dict merge $options {bar 0 guard 0}]
         }
         cap_cmim {
-            foreach key {w l} { check_size $key [dict get $options $key] }
+            foreach key {w l} { check_kit_size $type $key [dict get $options $key] }
             if {[dict exists $options guard] && [dict get $options guard] != 0} {
                 error "cap_cmim with guard 1 becomes a cap_rfcmim"
             }
@@ -248,8 +277,10 @@ proc primitives::check_units {primitive type w l dummies} {
     if {$type ni {sg13_lv_nmos sg13_lv_pmos}} {
         error "$primitive type must be sg13_lv_nmos or sg13_lv_pmos, got '$type'"
     }
-    check_size w $w
-    check_size l $l
+    check_kit_size $type l $l
+    # Below 0.30 um the generator widens the diffusion around the contacts
+    # and moves the gate pad, which the unit geometry does not follow.
+    check_range w $w 0.30 "" "the generator's contact width"
     if {![string is integer -strict $dummies] || $dummies < 0} {
         error "dummies must be a non-negative integer, got '$dummies'"
     }
@@ -257,15 +288,40 @@ proc primitives::check_units {primitive type w l dummies} {
 
 # Geometry of one MOS unit from the kit's generator, relative to its active
 # area's lower-left corner: unit width and pitch, the generator's offset,
-# the metal1 stripes' ends and the gate pad's bottom and top.
+# the metal1 stripes' ends, the gate pad's bottom and top, and the height of
+# via squares on the stripes.
+#
+# A via square's metal1 is 0.3 um high, so at w/2 it comes within w/2 - 0.01
+# of the gate pad. Below w = 0.38 it is lowered to keep M1.b.
 proc primitives::unit_geometry {type w l} {
     variable active_origin
     lassign [dict get $active_origin $type] offset_x offset_y
     set width [expr {$l + 0.68}]
+    set pad_low [expr {$w + 0.14}]
     return [dict create width $width pitch [expr {$width + 0.6}] \
         offset_x $offset_x offset_y $offset_y \
         stripe_low 0.07 stripe_high [expr {$w - 0.07}] \
-        pad_low [expr {$w + 0.14}] pad_high [expr {$w + 0.30}]]
+        pad_low $pad_low pad_high [expr {$w + 0.30}] \
+        via_y [expr {min($w / 2.0, $pad_low - 0.18 - 0.15)}]]
+}
+
+# Metal1 that ties a dummy's drain, gate and source together: one box over
+# the whole unit, since two boxes at its ends leave a notch of l - 0.12 um.
+proc primitives::dummy_tie {x base geometry} {
+    dict with geometry {}
+    paint_box metal1 [expr {$x + 0.02}] [expr {$base + $stripe_high}] [expr {$x + $width - 0.02}] [expr {$base + $pad_high}]
+}
+
+# Metal1 from the gate pad to a via square over the source stripe, where
+# the via clears the drain stripe's via at every l. The metal1 takes the
+# via's full height, so it leaves no notch against a gate bus. Returns the
+# via's x.
+proc primitives::gate_landing {x base geometry} {
+    dict with geometry {}
+    set via_x [expr {$x + $width - 0.15}]
+    set gate [expr {$base + $pad_low + 0.13}]
+    paint_box metal1 [expr {$x + $width / 2.0}] [expr {$gate - 0.15}] [expr {$x + $width}] [expr {$gate + 0.15}]
+    return $via_x
 }
 
 # Mirror: one row of unit devices, plus an optional cascode row above it.
@@ -315,8 +371,7 @@ proc primitives::mirror {cell args} {
 
             # Dummies: drain, gate and source tied together
             if {$kind eq "D"} {
-                paint_box metal1 [expr {$x + 0.02}] [expr {$base + $stripe_high}] [expr {$x + 0.40}] [expr {$base + $pad_high}]
-                paint_box metal1 [expr {$x + $width - 0.40}] [expr {$base + $stripe_high}] [expr {$x + $width - 0.02}] [expr {$base + $pad_high}]
+                dummy_tie $x $base $geometry
             }
 
             # Lower row: sources down to the source bus
@@ -329,17 +384,22 @@ proc primitives::mirror {cell args} {
                 }
             }
 
-            # Diode: input drain to the gate bus, without cascode
+            # Diode: input drain to the gate bus, without cascode. The
+            # drain stripe rises to the pad at its own width and turns in
+            # at pad height, which keeps 0.18 um from the source stripe's
+            # end at any l.
             if {$kind eq "A" && !$cascode} {
-                paint_box metal1 [expr {$x + 0.02}] [expr {$base + $stripe_high}] [expr {$x + 0.40}] [expr {$base + $pad_high}]
+                paint_box metal1 [expr {$x + 0.02}] [expr {$base + $stripe_high}] [expr {$x + 0.28}] [expr {$base + $pad_high}]
+                paint_box metal1 [expr {$x + 0.02}] [expr {$base + $pad_low}] [expr {$x + 0.40}] [expr {$base + $pad_high}]
             }
 
-            # Cascode link: lower drain to upper source in metal2
-            if {$cascode && $row == 0} {
+            # Cascode link: lower drain to upper source in metal2. Dummies
+            # need none, as their tie already joins both.
+            if {$cascode && $row == 0 && $kind ne "D"} {
                 set middle [expr {$x + 0.15}]
-                via1 $middle [expr {$w / 2.0}]
-                via1 $middle [expr {$row_height + 0.5 + $w / 2.0}]
-                paint_box metal2 [expr {$middle - 0.13}] [expr {$w / 2.0}] [expr {$middle + 0.13}] [expr {$row_height + 0.5 + $w / 2.0}]
+                via1 $middle $via_y
+                via1 $middle [expr {$row_height + 0.5 + $via_y}]
+                paint_box metal2 [expr {$middle - 0.13}] $via_y [expr {$middle + 0.13}] [expr {$row_height + 0.5 + $via_y}]
             }
 
             # Device record
@@ -391,19 +451,18 @@ proc primitives::mirror {cell args} {
         } else {
             set middle [expr {$x + 0.15}]
         }
-        set y [expr {$top_base + $w / 2.0}]
+        set y [expr {$top_base + $via_y}]
         if {$kind eq "B"} {
             via1 $middle $y
             paint_box metal2 [expr {$middle - 0.13}] $y [expr {$middle + 0.13}] $out_high
         }
         if {$kind eq "A" && $cascode} {
+            # Lower gate bus to the input, over the source stripe and in
+            # line with the drain's via, so one metal3 riser takes both.
             via12 $middle $y
-            paint_box metal3 [expr {$middle - 0.15}] $y [expr {$middle + 0.15}] $in_high
-            # Lower gate bus to the input
-            set centre [expr {$x + $width / 2.0}]
             set gate [expr {$pad_low + 0.13}]
-            via12 $centre $gate
-            paint_box metal3 [expr {$centre - 0.15}] $gate [expr {$centre + 0.15}] $in_high
+            via12 [gate_landing $x 0 $geometry] $gate
+            paint_box metal3 [expr {$middle - 0.15}] $gate [expr {$middle + 0.15}] $in_high
         }
         incr column
     }

@@ -66,8 +66,8 @@ proc primitives::resistor_entries {resistors} {
             error "resistors: $name needs both w and l, or neither"
         }
         if {[dict exists $entry w]} {
-            check_size "$name w" [dict get $entry w]
-            check_size "$name l" [dict get $entry l]
+            check_kit_size rppd w [dict get $entry w] "$name w"
+            check_kit_size rppd l [dict get $entry l] "$name l"
         }
         lappend entries $entry
     }
@@ -190,8 +190,8 @@ proc primitives::resistors {cell args} {
     set l [dict get $options l]
     set dummies [dict get $options dummies]
     set reach [dict get $options reach]
-    check_size w $w
-    check_size l $l
+    check_kit_size rppd w $w
+    check_kit_size rppd l $l
     check_size reach $reach
     if {![string is integer -strict $dummies] || $dummies < 0} {
         error "dummies must be a non-negative integer, got '$dummies'"

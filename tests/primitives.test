@@ -264,6 +264,58 @@ test units-zero-length {zero length refused} -body {
     primitives::check_units pair sg13_lv_nmos 2 0 1
 } -returnCodes error -result {l must be a positive number, got '0'}
 
+# Refusal limits of the drawn sizes
+
+test limits-mos-width {w at 0.30 um passes, 5 nm under is refused} -body {
+    list [primitives::check_units mirror sg13_lv_nmos 0.30 1 1] \
+        [catch {primitives::check_units pair sg13_lv_pmos 0.295 1 1} message] $message
+} -result {{} 1 {w must be at least 0.30 um (the generator's contact width), got 0.295}}
+
+test limits-mos-length {l at the kit's 0.13 um passes, 5 nm under is refused} -body {
+    list [primitives::check_units pair sg13_lv_pmos 1 0.13 1] \
+        [catch {primitives::check_units mirror sg13_lv_nmos 1 0.125 1} message] $message
+} -result {{} 1 {l must be at least 0.13 um (the kit's sg13_lv_nmos limit), got 0.125}}
+
+test limits-mirror-proc {the mirror refuses before drawing} -body {
+    primitives::mirror refused type sg13_lv_pmos w 0.29 l 1 cascode 1
+} -returnCodes error -result {w must be at least 0.30 um (the generator's contact width), got 0.29}
+
+test limits-pair-proc {the pair refuses before drawing} -body {
+    primitives::pair refused type sg13_lv_nmos w 1 l 0.12
+} -returnCodes error -result {l must be at least 0.13 um (the kit's sg13_lv_nmos limit), got 0.12}
+
+test limits-device-rppd {an rppd 5 nm under the kit's 0.5 um is refused} -body {
+    primitives::device rppd r1 0 0 w 0.495 l 2
+} -returnCodes error -result {w must be at least 0.5 um (the kit's rppd limit), got 0.495}
+
+test limits-device-cmim {a cap_cmim over the generator's 30 um is refused} -body {
+    primitives::device cap_cmim c1 0 0 w 30.01 l 10
+} -returnCodes error -result {w must be at most 30 um (the kit's cap_cmim limit), got 30.01}
+
+test limits-device-mos {a gate 5 nm under the kit's 0.13 um is refused} -body {
+    primitives::device sg13_lv_pmos m1 0 0 w 1 l 0.125
+} -returnCodes error -result {l must be at least 0.13 um (the kit's sg13_lv_pmos limit), got 0.125}
+
+test limits-resistors-width {a resistor array 5 nm under the kit's width is refused} -body {
+    primitives::resistors refused w 0.495 l 2 resistors {{name r1 units 1 connect series}}
+} -returnCodes error -result {w must be at least 0.5 um (the kit's rppd limit), got 0.495}
+
+test limits-resistors-length {a resistor array 5 nm under the kit's length is refused} -body {
+    primitives::resistors refused w 1 l 0.495 resistors {{name r1 units 1 connect series}}
+} -returnCodes error -result {l must be at least 0.5 um (the kit's rppd limit), got 0.495}
+
+test limits-resistors-own {an own-size resistor under the kit's length is refused} -body {
+    primitives::resistors refused w 1 l 2 resistors {{name r1 units 1 connect series} {name pin units 1 connect series w 3 l 0.49}}
+} -returnCodes error -result {pin l must be at least 0.5 um (the kit's rppd limit), got 0.49}
+
+test limits-capacitors-width {a unit 10 nm under 2.3 um is refused} -body {
+    primitives::capacitors refused w 2.29 rows 1 columns 2
+} -returnCodes error -result {w must lie between 2.3 and 30 um, got 2.29}
+
+test limits-capacitors-garbled {a word for the unit is refused} -body {
+    primitives::capacitors refused w wide rows 1 columns 2
+} -returnCodes error -result {w must be a positive number, got 'wide'}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
