@@ -21,19 +21,21 @@ Where that test comes with a later part of the work, the last column says "not b
      - A stability study comes before any conveyor design (the plan's Stability section).
        The specified block is still built, its stability rows stay open under the out-of-reach rule if the pole is confirmed at transistor level, and stable cores with the same passives are compared.
      - Stability study in doc/stability.rst (analysis/stability.py): every bench termination at three corners has a real right-half-plane root, and a kicked behavioural deck agrees with the computed root within 10% (tests/test_stability.py).
-       Ringdown rows ring_open, ring_tank, ring_lf and ring_op, not built yet.
+       At transistor level, benches/miccii/ringdown.spice shows the root: every kicked case latches at every corner (rows ring_open, ring_tank, ring_lf and ring_op of signoff/miccii_inductor.toml), and tests/test_miccii_growth.py compares the growth with X open at tt with the root the study computes from the conveyor's measured figures (58 against 79 per us).
    * - 2
      - The first ring rows (late over early amplitude at X, at most 1) pass a block whose Z latched at 1.145 V while X stays at 0.601 V (figure 0), and a clipped 49 MHz limit cycle with a 10 pF tank (figure 0.95).
      - serious
      - The ring rows in the locked limits now take the residual departure of X, Y and Z from the operating point, the growth with 1 nF at X, and op_shift, which any latch fails.
-     - Ringdown bench with a planted latching case that must fail ring_op, not built yet.
+     - The specified block's ringdown bench takes residuals and op_shift as the locked rows define them, and its own transient latches (ring_op 517 to 545 mV).
+       The gyrator's ringdown bench starts from the held equilibrium, and its planted latching case (fault conveyor_b_sign_reversed of signoff/inductor.toml) fails ring_op.
    * - 3
      - With Rx = 50 Ohm, Zin(0) = -41.7 Ohm and Re(Zin) stays negative up to 437 kHz (phase 95 deg at 100 kHz).
        With 470 pF at X a disturbance grows from 0.47 mV to 0.43 V in 360 us, and the phase row sets only a minimum.
      - serious
      - A series rppd resistor of at least 2 Rx/(2 alpha - 1) at the pin.
        New rows passive (phase at most 90 deg) and ring_lf.
-     - Zin row passive and ringdown row ring_lf, not built yet.
+     - Zin row passive and ringdown row ring_lf of signoff/miccii_inductor.toml.
+       On the schematic passive is missed at 4 corners, 98.9 deg at ff_hot_rcmax, where the conveyor's Rx reaches 237 Ohm (doc/conveyor.rst), so the 100 Ohm pin resistor is short of 2 Rx/(2 alpha - 1) there.
    * - 4
      - The Z output conductance Gz enters Lp = C alpha beta/(G (G (2 alpha - 1) - Gz)), so lp_over_model = 60/(60 - Gz in uS).
        Plain Z devices at 55 uA give 7 to 26 uS, which reads 1.13 to 1.7 and fails lp_model, and above about 19 uS Rp turns negative.
@@ -84,7 +86,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - moderate
      - The patch scales the PMOS source with the mirror, and the post script prints a finite failing figure for every alpha.
      - tests/model.test holds finite figures at alpha = 0.5 and just either side.
-       Fault entry z_mirror_one_to_one and the zin post script, not built yet.
+       Fault entries z_mirror_one_to_one and z_mirror_one_to_one_lp_model of signoff/miccii_inductor.toml fail phase and lp_model, and tests/test_zin_model.py holds benches/zin_model.py finite at alpha = 0.5, either side of it and at 0.
    * - 11
      - QL from the values in Section IV of "A Novel Grounded Inductor Realization Using a Minimum Number of Active and Passive Components" is 45.58 at 1.59 MHz, which fails a 0.1% test against the paper's 45.5.
        That figure holds at omega = 1e7 rad/s (45.53).
@@ -101,11 +103,75 @@ Where that test comes with a later part of the work, the last column says "not b
      - With 10 to 12.5 pF on X (ring_tank and the resonator bench), the buffer loop alone keeps only about 15 deg of phase margin.
      - moderate
      - The buffer loop is designed for the largest bench load at X, and the tank and resonator benches run at every corner.
-     - Ringdown row ring_tank and the resonator bench, not built yet.
+     - The conveyor bench prints the inverting buffer's loop phase margin with 10 pF behind the 100 Ohm pin resistor (stretch row conveyor_tank_phase_margin of signoff/miccii_inductor.toml), 9.6 to 20.9 deg over the 13 corners.
+       Ringdown row ring_tank and the resonator bench, not built yet.
    * - R1
      - No bench checks that the inductor reaches its working state after EN rises.
        A replacement core that is stable at its operating point but also has a saturated state, as a two-amplifier converter can, may sit with EN low for milliseconds with X at high impedance and only a capacitor on it.
        It then leaks to a rail and stays saturated after EN rises, while settle, bursts and ringdown still pass.
      - serious
      - The enable and bursts benches precharge X to each rail (capacitive load) before EN rises, and fail unless X, Y and Z return to the checked operating point.
-     - Enable and bursts benches, not built yet. The rule stands beside those benches in signoff/inductor.toml and in the reasons of the pending rows settle and bursts.
+     - benches/miccii/enable.spice precharges 10 pF and 1 nF to each rail and has an X-open case, and settle reads the whole window unless X, Y and Z all return within 10 mV.
+       The specified block fails it at every corner that converged, waking latched.
+       The gyrator's enable bench and both bursts benches, not built yet.
+
+Second round: the gyrator
+-------------------------
+
+The second round of the plan's review covered the gyrator and two quick transistor-level probes.
+Each row gives the case in our words, the fix we made, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - With X open and N started 0.2 V or more from VREF, for example parked at a rail while EN is low, the gyrator falls into a sustained 5.8 MHz oscillation through slewing, while a 1 uA kick decays and ring_open, ring_op, enable and bursts all pass.
+     - serious
+     - N and the plate of C are held at VREF while EN is low, never at a rail.
+       In the conveyor cells every inner gate is parked at a rail by a switch, and X and Z are left at high impedance, so the holding switches belong to the gyrator block.
+     - Enable bench, X open with N started at each rail, not built yet (issue 12).
+       The conveyor bench prints the supply current with EN low (stretch rows conveyor_a_idd_off and conveyor_b_idd_off).
+   * - G2
+     - With 10 pF or 1 nF at X and X precharged to a rail, a correct block has not returned within a 5 us burst, and a supply current read during recovery fails idd_on.
+     - serious
+     - The return is judged after at least ten decay times of the load, settle is read on the bias reference current, and idd_on after X has returned.
+     - Enable and bursts benches, not built yet.
+   * - G3
+     - Measured as -Iz/(2 Ix), the gyrator's copies read 0.5 with opposite signs, and lp_over_model reads about -0.25 on a correct block.
+     - moderate
+     - Each gyrator copy's gain is Iout/I(R) with its designed sign, 1.00 +- 0.03, and the model takes the magnitude of the loop's product.
+     - benches/conveyor.spice prints a_alpha (copy pulled from N) and b_alpha (copy pushed into X) with their signs, held by the stretch rows conveyor_a_alpha and conveyor_b_alpha at 13 corners.
+       tests/test_conveyor.py compares both with the drawn 1:1 ratio.
+       The zin bench and lp_model row of the gyrator, not built yet.
+   * - G4
+     - The first draft of the gyrator left out the study's 100 Ohm pin resistor, which halves the 1 nF root and slows G2.
+     - moderate
+     - The gyrator keeps the 100 Ohm rppd pin resistor.
+     - The gyrator schematic, not built yet (issue 12).
+   * - G5
+     - A follower compensated by a capacitor from its first-stage output to VDD has no value that is clean at both ss 125 C and ff -40 C.
+     - serious
+     - The buffer is a telescopic two-pair first stage with Miller compensation and a nulling resistor in rppd.
+       Its input pair tails come from a constant-gm reference whose current is set by an rppd resistor, so the pair's gm and with it the loop's crossing follow 1/R across temperature.
+       The loop phase margin into 20 kOhm and 50 fF at X is 62.1 to 77.4 deg over the 13 corners.
+     - Stretch row conveyor_loop_phase_margin of both block configurations, from benches/conveyor.spice.
+   * - G6
+     - Miller compensation returns its current to X outside the copied device, so Z leads Ix by 3.5 deg at 1 MHz, and in the gyrator QL fell to 6.0 and the smallest phase to 56.5 deg.
+     - serious
+     - The copy is made exact by cancelling the capacitive current in the output stage's sink.
+       A capacitor from Y into the sink's bias chain takes the sink current down by the current that the Miller capacitor and the X node draw, so the output device carries only the load current and the replica copies it.
+       In the follower the chain is entered at its PMOS diode and in the inverting form at its NMOS diode, because Y moves against X there.
+       The phase of alpha at 1 MHz is within 0.6 deg of zero at all 13 corners in the gyrator's two forms, and from -1.31 to 0.52 deg in the MICCII-.
+     - Stretch rows conveyor_a_alpha_phase_1m, conveyor_b_alpha_phase_1m and conveyor_miccii_alpha_phase_1m, and the 5 MHz rows beside them.
+       Zin rows phase and ql, not built yet.
+   * - G7
+     - Re(Yin) turns negative above about 70 MHz, down to -3.4 mS near 150 to 170 MHz at the cold corners, which an inductive load at the pin could excite.
+     - moderate
+     - The zin bench prints the smallest Re(Yin) from 5 to 500 MHz and where it turns negative, and the datasheet states the pin's high-frequency limit.
+     - Zin stretch figure and datasheet, not built yet.

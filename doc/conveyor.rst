@@ -1,0 +1,517 @@
+The conveyor
+============
+
+The design
+----------
+
+One conveyor design serves both blocks.
+It has four parts: a bias generator, a buffer, a current copy and the enable switches, all in sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim.
+The buffer is a differential-difference amplifier, so the same cell is a follower (Vx = Vy, for the gyrator) or an inverting buffer (Vx + Vy = 2 VREF, for the specified MICCII-) by the order of its first pair's inputs.
+The copy takes the buffer's output current to Z, and its three versions differ in sign and ratio.
+
+The schematics are written as cell descriptions in ``xschem/source/*.cir``, from which tools/schematic.py writes the xschem schematics and symbols in xschem/.
+``make netlists`` has xschem netlist them into build/xschem/.
+
+==================  =======================================================================
+cell                contents
+==================  =======================================================================
+bias                enable inverter, the (VDD - VGS)/Rb reference, a constant-gm reference
+                    for the input pairs, PMOS and cascode bias lines
+buffer              two NMOS pairs with a telescopic cascode and PMOS load, class-A PMOS
+                    output with a cascoded NMOS sink, Miller capacitor with a nulling
+                    resistor, and the sink's bias chain
+copy_minus          PMOS replica into a cascoded NMOS mirror that pulls the copy from Z,
+                    and a cascoded PMOS source that puts back the sink current
+copy_plus           PMOS replica that pushes the copy into Z, and a cascoded NMOS sink
+copy_miccii         as copy_minus with a 5:11 NMOS mirror and a PMOS source of 2.2 Ib
+conveyor_minus      bias, follower buffer, copy_minus: gyrator conveyor A, into N
+conveyor_plus       bias, follower buffer, copy_plus: gyrator conveyor B, back into X
+conveyor_miccii     bias, inverting buffer, copy_miccii: the MICCII- with Iz = -2.2 Ix
+==================  =======================================================================
+
+Every conveyor has the ports y, x, z, vref, en, vdd and vss.
+The gyrator takes the copy of A with the minus sign and the copy of B with the plus sign, so its loop is negative.
+
+Signs of the copies
+~~~~~~~~~~~~~~~~~~~
+
+With every current taken into its terminal, "A Novel Grounded Inductor Realization Using a Minimum Number of Active and Passive Components" (Section II, equation 1) has Iz = -2 alpha Ix for the MICCII-.
+The output device carries Ib - Ix, so the 5:11 NMOS mirror pulls 2.2 (Ib - Ix) from Z and a PMOS source puts back 2.2 Ib, and the current into the Z terminal is -2.2 Ix.
+The gyrator's copies are counted as Iout/I(R), the current the copy drives into its node over the current X drives into R1, with the designed sign (design review G3): conveyor A pulls it from N and conveyor B pushes it into X.
+
+The buffer
+~~~~~~~~~~
+
+The first stage compares Y with VREF and X with VREF in two NMOS pairs, each with its own tail, whose drains meet in NMOS cascodes and a low-voltage cascode PMOS mirror.
+The output stage is a PMOS common-source device with a PMOS cascode, driving X against a cascoded NMOS sink.
+In a trial deck that is not kept, the buffer without these cascodes had a loop gain of 29 dB into 20 kOhm and an alpha 16% high, because the sink's own output conductance took signal current from X that the replica copied.
+
+A capacitor from the first-stage output to a rail is clean at no single value over the corners (design review G5), so the buffer uses Miller compensation, 9 um square of cap_cmim with a 20 kOhm rppd nulling resistor.
+The input pairs work in weak inversion, where gm is the tail current over n kT/q.
+With tails from the (VDD - VGS)/Rb reference the loop's crossing fell by a factor of three from ff -40 C to ss 125 C in a trial that is not kept, so the tails come from a constant-gm reference instead: 1:4 NMOS devices with two 10 kOhm rppd units under the wide one, started by a 0.5/4 um PMOS from the main reference so it cannot rest at zero.
+Its current rises with temperature, and the loop's crossing now spans 28 MHz (ff_hot_rcmax) to 58 MHz (ff_cold_rcmin) in the run logs of the conveyor bench.
+
+Cancelling the compensation current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Miller capacitor and the capacitance at X draw current from X that does not flow in R1, and a replica of the output device copies it as if it did.
+That current is about s (Cc + Cx) Vx, a lead of 1.3 deg at 1 MHz in conveyor_plus without correction in a trial that is not kept, and in the gyrator it adds a loss of G (Cx_A + Cx_B)/C at the pin (design review G6).
+We take it out of the sink instead.
+The sink's gate comes from a chain, an NMOS line into a PMOS diode (qp), a PMOS mirror into an NMOS diode (qn) and the sink, at a quarter of the sink current.
+A capacitor from Y into qp takes the chain's current down by s C Vy, and the sink, four times larger, falls by the current that leaves X through the capacitors.
+The output device then carries only the load current and the bias, which the replica copies exactly.
+In the inverting form Y moves against X, so there the capacitor goes into qn.
+The capacitor is 6.5 um square in conveyor_plus, 4.7 um in conveyor_minus and 2.5 um in conveyor_miccii, each sized so that the phase of alpha at 1 MHz is near zero at tt with the NMOS mirror's own lag in the two that have one.
+The copy's own constant sink or source comes from a separate branch of the bias, because a constant current taken from the modulated chain would put the error back.
+
+The enable
+~~~~~~~~~~
+
+EN drives an inverter in the bias cell.
+With EN low the PMOS switch above Rb opens, so no reference current flows, and switches park every bias line, the first-stage output, the mirror gate, both chain nodes and the copy's diode at their rail.
+X and Z are then at high impedance.
+The gyrator's N and the plate of C are held at VREF by switches in the gyrator block (design review G1).
+
+Devices
+-------
+
+Sizes are width over length in um, with the finger count where it is above one.
+The buffer's output device and every replica have 1.6 um fingers, and the two halves of the 5:11 mirror have fingers of one size, so every copy ratio is a finger count.
+In a trial that is not kept, an 8 um single finger carried 8% less current per width than five of 1.6 um, so ratios of unlike fingers would be off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 28 36
+
+   * - device
+     - type
+     - W/L (um)
+     - role
+   * - bias M4
+     - nmos
+     - 2/1
+     - reference diode under Rb, four rppd segments of 0.5/78.75
+   * - bias M22, M23
+     - nmos
+     - 8/2, 32/2
+     - constant-gm pair over two 10 kOhm rppd units
+   * - bias M24, M25
+     - pmos
+     - 4/1
+     - constant-gm mirror
+   * - bias M26
+     - pmos
+     - 0.5/4
+     - constant-gm start-up from the PMOS line
+   * - bias C1, C2
+     - cap_cmim
+     - 6 by 6
+     - constant-gm mirror gate to VDD and reference gate to VSS, which keep its start-up smooth
+   * - bias M1, M2
+     - pmos, nmos
+     - 4/0.13, 2/0.13
+     - enable inverter
+   * - bias M6, M7
+     - nmos, pmos
+     - 2/1, 4/1
+     - PMOS bias line
+   * - bias M9 to M21
+     - both
+     - 0.5 to 1.5 wide, 1 to 8 long
+     - cascode bias lines at a quarter of the reference current
+   * - buffer M1 to M4
+     - nmos
+     - 8/1
+     - input pairs
+   * - buffer M5, M6
+     - nmos
+     - 6/2
+     - tails from the constant-gm reference
+   * - buffer M7, M8
+     - nmos
+     - 4/0.5
+     - first-stage NMOS cascodes
+   * - buffer M9, M10
+     - pmos
+     - 8/0.5
+     - first-stage PMOS cascodes
+   * - buffer M11, M12
+     - pmos
+     - 6/1
+     - first-stage mirror
+   * - buffer M15, M16
+     - pmos
+     - 8/0.5, 8/1, 5 fingers
+     - output device and cascode
+   * - buffer M17, M18
+     - nmos
+     - 4/1, 4/2
+     - sink and cascode
+   * - buffer R1, C1
+     - rppd, cap_cmim
+     - 0.5/40, 9 by 9
+     - nulling resistor and Miller capacitor
+   * - buffer M19 to M22
+     - both
+     - 1.2/1, 2.4/1
+     - sink chain, qp and qn
+   * - copy_minus M1, M2
+     - pmos
+     - 8/0.5, 8/1, 5 fingers
+     - replica and cascode
+   * - copy_minus M3 to M6
+     - nmos
+     - 12/3 over 8/2
+     - cascoded 1:1 mirror
+   * - copy_minus M7, M8
+     - pmos
+     - 18.32/2, 9.16/1
+     - constant source and cascode
+   * - copy_plus M1, M2
+     - pmos
+     - 8/0.5, 8/1, 5 fingers
+     - replica and cascode
+   * - copy_plus M3, M4
+     - nmos
+     - 4.36/1, 4.36/2
+     - constant sink and cascode
+   * - copy_miccii M1, M2
+     - pmos
+     - 8/0.5, 8/1, 5 fingers
+     - replica and cascode
+   * - copy_miccii M3, M4
+     - nmos
+     - 12/3 over 8/2, 5 fingers
+     - 5:11 mirror, diode side
+   * - copy_miccii M5, M6
+     - nmos
+     - 26.4/3 over 17.6/2, 11 fingers
+     - 5:11 mirror, output side
+   * - copy_miccii M7, M8
+     - pmos
+     - 36.8/2, 18.4/1, 5 fingers
+     - constant source of 2.2 Ib and cascode
+   * - conveyor C1
+     - cap_cmim
+     - 6.5, 4.7 or 2.5 square
+     - cancelling capacitor from Y into the sink chain
+
+The constant sources and sinks of the copies are sized so that the copy's DC current into Z at 0.6 V is near zero at tt.
+
+Operating point
+---------------
+
+At tt, 27 C, with Y and Z at 0.6 V and X into 20 kOhm to VREF, from ngspice on tests/cases/conveyor_op.spice (conveyor_minus) with the kit's .spiceinit:
+
+=======================================  ==========
+quantity                                 value
+=======================================  ==========
+reference current (bias M4)              5.2 uA
+constant-gm current (bias M22)           5.5 uA
+each input pair tail                     3.8 uA
+output device and sink                   12.1 uA
+sink chain, each branch                  3.4 uA
+first-stage output (gate of M15)         0.713 V
+tail node                                0.340 V
+NMOS cascode gate, PMOS cascode gate     0.868 V, 0.578 V
+output cascode gate, sink cascode gate   0.441 V, 0.599 V
+=======================================  ==========
+
+Supply currents are in the characterisation table.
+
+Headroom
+--------
+
+``python3 tools/headroom.py`` (``make headroom``) solves each form at the four corners with Y at 0.6 V, X into 20 kOhm of rppd and Z held at each end of its swing, 0.45 V and 0.75 V.
+It prints VDS - VDSAT of every device in mV, taking the PSP model's vdss as VDSAT and magnitudes for PMOS, and marks the smallest of each column.
+The enable switches and the inverter are left out, and so is the PMOS above Rb, which works in triode by design.
+The tables below are its output.
+
+Most devices work in weak or moderate inversion, where a few kT/q of VDS is enough, so a small positive margin is normal here.
+The negative entries are these:
+
+- The copy mirrors' diode-side cascode (copy_minus and copy_miccii M3) is in triode at the hot corners, down to -249 mV at ff_hot_rcmin, and at tt it has VDS of 93 mV against 173 mV of VDSAT.
+  Its cascode gate and the bottom devices' VGS leave it too little room, so the diode's drain sits a few mV off the output's.
+  Alpha stays within its rows at every corner, and a bias that tracks VGS would free it.
+- The output cascodes at Z (copy_minus M5, copy_miccii M5) leave saturation at Z = 0.45 V at the hot corners, down to -113 mV, and copy_plus M2 at Z = 0.75 V at ff_hot_rcmin by -69 mV.
+  So Z's linear swing at ff 125 C is less than the 0.15 V either side that the plan assumes, about 0.1 V.
+- The buffer's input pairs are at -35 mV at ff_hot_rcmin, its first-stage PMOS cascodes at -7 mV there and its PMOS mirror at -8 mV at ss_hot_rcmax.
+  The telescopic stack has about 0.1 V to spare over the corners, and beta stays at 0.989 or more.
+
+**conveyor_miccii**, VDS - VDSAT in mV
+
+==============  ========  ========  ========  ========  ========  ========  ========  ========
+device             ss_hot_rcmax       ss_cold_rcmin        ff_hot_rcmin       ff_cold_rcmax
+--------------  ------------------  ------------------  ------------------  ------------------
+Z (V)               0.45      0.75      0.45      0.75      0.45      0.75      0.45      0.75
+==============  ========  ========  ========  ========  ========  ========  ========  ========
+bias M4              163       163       310       310        85        85       216       216
+bias M6              474       474       486       486       526       526       582       582
+bias M7              305       305       428       428       224       224       334       334
+bias M9              314       314       425       425       305       305       508       508
+bias M10             245       245       342       342       183       183       255       255
+bias M12             224       224       327       327       191       191       369       369
+bias M13             399       399       479       479       332       332       391       391
+bias M15              84        84        74        74       145       145       234       234
+bias M16             221       221       349       349       152       152       260       260
+bias M17             168       168       297       297       106       106       217       217
+bias M19             379       379       437       437       376       376       490       490
+bias M20             342       342       443       443       275       275       358       358
+bias M22              88        88       237       237        24        24       156       156
+bias M23             382       382       449       449       445       445       564       564
+bias M24             310       310       422       422       226       226       320       320
+bias M25             700       700       703       703       743       743       798       798
+bias M26             702       702       691       691       735       735       768       768
+buffer M1             25        25       166       166       -35       -35        39        39
+buffer M2             24        24       164       164       -35       -35        38        38
+buffer M3             25        25       166       166       -35       -35        39        39
+buffer M4             24        24       164       164       -35       -35        38        38
+buffer M5            185       185       161       161       235       235       238       238
+buffer M6            185       185       161       161       235       235       238       238
+buffer M7             29        29        59        59        90        90       209       209
+buffer M8             28        28        27        27        92        92       175       175
+buffer M9            119       119       284       284        -5        -5       154       154
+buffer M10           121       121       317       317        -7        -7       189       189
+buffer M11            -8        -8        14        14        25        25        46        46
+buffer M12            -8        -8        14        14        25        25        46        46
+buffer M15            17        17         5         5        69        69        47        47
+buffer M16           161       161       298       298        77        78       257       257
+buffer M17             4         4         8         8        18        18     **7**     **7**
+buffer M18           137       137       300       300        86        86       303       303
+buffer M19           486       486       500       500       532       532       589       589
+buffer M20           300       300       423       423       221       221       330       330
+buffer M21           607       607       604       604       649       649       691       691
+buffer M22           173       173       316       316        94        94       222       222
+copy_miccii M1        19        19         6         6        73        73        48        48
+copy_miccii M2       402       402       471       471       374       374       517       517
+copy_miccii M3  **-122**  **-122**       109       109  **-208**  **-208**        29        29
+copy_miccii M4        45        45        53        53         7         7        47        47
+copy_miccii M5       -39       256       132       429       -85       208       138       435
+copy_miccii M6        68        80        53        60        78        97        50        57
+copy_miccii M7       -12       -16   **-19**   **-22**        34        22        17        14
+copy_miccii M8       310        11       448       149       229       -67       410       111
+==============  ========  ========  ========  ========  ========  ========  ========  ========
+
+smallest margin -208 mV: copy_miccii M3 at ff_hot_rcmin, Z 0.75 V
+left out, gate on en or enb: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, buffer M13, buffer M14, buffer M23, buffer M24, copy_miccii M9
+
+**conveyor_minus**, VDS - VDSAT in mV
+
+=============  ========  ========  ========  ========  ========  ========  ========  ========
+device            ss_hot_rcmax       ss_cold_rcmin        ff_hot_rcmin       ff_cold_rcmax
+-------------  ------------------  ------------------  ------------------  ------------------
+Z (V)              0.45      0.75      0.45      0.75      0.45      0.75      0.45      0.75
+=============  ========  ========  ========  ========  ========  ========  ========  ========
+bias M4             163       163       310       310        85        85       216       216
+bias M6             474       474       486       486       526       526       582       582
+bias M7             305       305       428       428       224       224       334       334
+bias M9             314       314       425       425       305       305       508       508
+bias M10            245       245       342       342       183       183       255       255
+bias M12            224       224       327       327       191       191       369       369
+bias M13            399       399       479       479       332       332       391       391
+bias M15             84        84        74        74       145       145       234       234
+bias M16            221       221       349       349       152       152       260       260
+bias M17            168       168       297       297       106       106       217       217
+bias M19            379       379       437       437       376       376       490       490
+bias M20            342       342       443       443       275       275       358       358
+bias M22             88        88       237       237        24        24       156       156
+bias M23            382       382       449       449       445       445       564       564
+bias M24            310       310       422       422       226       226       320       320
+bias M25            700       700       703       703       743       743       798       798
+bias M26            702       702       691       691       735       735       768       768
+buffer M1            25        25       166       166       -35       -35        39        39
+buffer M2            24        24       164       164       -35       -35        38        38
+buffer M3            25        25       166       166       -35       -35        39        39
+buffer M4            24        24       164       164       -35       -35        38        38
+buffer M5           185       185       161       161       235       235       238       238
+buffer M6           185       185       161       161       235       235       238       238
+buffer M7            29        29        59        59        90        90       209       209
+buffer M8            28        28        27        27        92        92       175       175
+buffer M9           119       119       284       284        -5        -5       154       154
+buffer M10          121       121       317       317        -7        -7       189       189
+buffer M11           -8        -8        14        14        25        25        46        46
+buffer M12           -8        -8        14        14        25        25        46        46
+buffer M15           17        17         5         5        69        69        47        47
+buffer M16          161       161       298       298        77        77       257       257
+buffer M17            4         4         8         8        18        18         7         7
+buffer M18          137       137       300       300        86        86       303       303
+buffer M19          486       486       500       500       532       532       589       589
+buffer M20          300       300       423       423       221       221       330       330
+buffer M21          607       607       604       604       649       649       691       691
+buffer M22          173       173       316       316        94        94       222       222
+copy_minus M1        19        19         6         6        73        73        48        48
+copy_minus M2       433       433       503       503       395       395       541       541
+copy_minus M3  **-175**  **-175**        44        44  **-249**  **-249**   **-22**   **-22**
+copy_minus M4        45        45        87        87        -2        -2        74        74
+copy_minus M5       -72       221        99       396      -111       178       111       408
+copy_minus M6        97       113        88        95        97       124        79        86
+copy_minus M7        -5       -10   **-13**   **-16**        41        29        23        20
+copy_minus M8       309        11       448       148       229       -67       410       111
+=============  ========  ========  ========  ========  ========  ========  ========  ========
+
+smallest margin -249 mV: copy_minus M3 at ff_hot_rcmin, Z 0.75 V
+left out, gate on en or enb: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, buffer M13, buffer M14, buffer M23, buffer M24, copy_minus M9
+
+**conveyor_plus**, VDS - VDSAT in mV
+
+============  =======  =======  =======  =======  =======  =======  =======  =======
+device          ss_hot_rcmax     ss_cold_rcmin      ff_hot_rcmin     ff_cold_rcmax
+------------  ----------------  ----------------  ----------------  ----------------
+Z (V)            0.45     0.75     0.45     0.75     0.45     0.75     0.45     0.75
+============  =======  =======  =======  =======  =======  =======  =======  =======
+bias M4           163      163      310      310       85       85      216      216
+bias M6           474      474      486      486      526      526      582      582
+bias M7           305      305      428      428      224      224      334      334
+bias M9           314      314      425      425      305      305      508      508
+bias M10          245      245      342      342      183      183      255      255
+bias M12          224      224      327      327      190      190      369      369
+bias M13          399      399      479      479      332      332      391      391
+bias M15           84       84       74       74      145      145      234      234
+bias M16          221      221      349      349      152      152      260      260
+bias M17          168      168      297      297      106      106      217      217
+bias M19          379      379      437      437      376      376      490      490
+bias M20          342      342      443      443      275      275      358      358
+bias M22           88       88      237      237       24       24      156      156
+bias M23          382      382      449      449      445      445      564      564
+bias M24          310      310      422      422      226      226      320      320
+bias M25          700      700      703      703      743      743      798      798
+bias M26          702      702      691      691      735      735      768      768
+buffer M1          25       25      166      166      -35      -35       39       39
+buffer M2          24       24      164      164      -34      -34       38       38
+buffer M3          25       25      166      166      -35      -35       39       39
+buffer M4          24       24      164      164      -35      -35       38       38
+buffer M5         185      185      161      161      235      235      238      238
+buffer M6         185      185      161      161      235      235      238      238
+buffer M7          29       29       59       59       90       90      209      209
+buffer M8          28       28       27       27       92       92      175      175
+buffer M9         119      119      284      284       -5       -5      154      154
+buffer M10        121      121      317      317       -7       -7      189      189
+buffer M11         -8   **-8**       14       14       25       25       46       46
+buffer M12         -8       -8       14       14       25       25       46       46
+buffer M15         17       17    **5**        5       69       69       47       47
+buffer M16        161      161      298      298       77       77      257      257
+buffer M17          4        4        8        8       18       18    **7**    **7**
+buffer M18        137      137      300      300       86       86      303      303
+buffer M19        486      486      500      500      532      532      589      589
+buffer M20        300      300      423      423      221      221      330      330
+buffer M21        607      607      604      604      649      649      691      691
+buffer M22        173      173      316      316       94       94      222      222
+copy_plus M1       18       14        6    **3**       71       59       48       45
+copy_plus M2      310       12      448      149      227  **-69**      407      108
+copy_plus M3       16       27       12       19       34       50       21       28
+copy_plus M4  **-16**      280      148      445  **-67**      228      150      447
+============  =======  =======  =======  =======  =======  =======  =======  =======
+
+smallest margin -69 mV: copy_plus M2 at ff_hot_rcmin, Z 0.75 V
+left out, gate on en or enb: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, buffer M13, buffer M14, buffer M23, buffer M24
+
+Characterisation
+----------------
+
+benches/conveyor.spice measures every form at once, on instances of the conveyor cells biased as in the block.
+X drives two 10 kOhm rppd units in series to VREF with 50 fF of wiring beside them, Z is held by a source, and alpha is measured at 10 kHz.
+The stretch rows of signoff/inductor.toml (forms A and B) and signoff/miccii_inductor.toml (the MICCII-) hold the figures against the plan's budget at all 13 corners.
+The figures below are those of ``signoff run signoff/inductor.toml`` and ``signoff run signoff/miccii_inductor.toml`` run from the project root on the final conveyor design, on the schematics.
+
+===============================  ============  =========================  ======================  ====  ========
+row                              budget        least (corner)             greatest (corner)       unit  missed
+===============================  ============  =========================  ======================  ====  ========
+conveyor_loop_phase_margin       60 or more    62.1 (ss_hot_rcmin)        77.4 (ff_hot_rcmax)     deg   0 of 13
+conveyor_tank_phase_margin       45 or more    9.624 (ss_cold_rcmin)      20.86 (ff_hot_rcmax)    deg   13 of 13
+conveyor_miccii_alpha            1.07 to 1.13  1.096 (sf_hot)             1.114 (ss_cold_rcmax)         0 of 13
+conveyor_miccii_alpha_low        1.07 to 1.13  1.094 (ss_hot_rcmin)       1.112 (ss_cold_rcmax)         0 of 13
+conveyor_miccii_alpha_high       1.07 to 1.13  1.097 (sf_hot)             1.115 (ss_cold_rcmax)         0 of 13
+conveyor_miccii_alpha_phase_1m   -1 to 1       -1.31 (ss_hot_rcmin)       0.519 (ss_cold_rcmax)   deg   4 of 13
+conveyor_miccii_alpha_phase_5m   -3 to 3       -4.859 (ff_hot_rcmin)      4.06 (ss_cold_rcmax)    deg   6 of 13
+conveyor_miccii_alpha_bandwidth  100 or more   27.05 (ss_cold_rcmax)      152.2 (ss_hot_rcmin)    MHz   7 of 13
+conveyor_miccii_beta             0.97 to 1.0   0.9893 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
+conveyor_miccii_beta_bandwidth   45 or more    37.55 (ff_hot_rcmax)       113 (ff_cold_rcmin)     MHz   2 of 13
+conveyor_miccii_gz               3 or less     0.4556 (ff_cold_rcmax)     0.6125 (ss_cold_rcmin)  uS    0 of 13
+conveyor_miccii_rx               50 or less    23.2 (ff_cold_rcmin)       237.5 (ff_hot_rcmax)    Ohm   6 of 13
+conveyor_miccii_cy               100 or less   31.92 (ss_cold_rcmin)      40.99 (ff_hot_rcmax)    fF    0 of 13
+conveyor_miccii_idd_off          1 or less     0.0003511 (ss_cold_rcmax)  1.761 (ff_hot_rcmin)    uA    3 of 13
+conveyor_miccii_idd_on           140 or less   73.21 (ss_cold_rcmax)      118.9 (ff_hot_rcmin)    uA    0 of 13
+conveyor_a_alpha                 0.97 to 1.03  0.9941 (ss_hot_rcmin)      1.013 (ss_cold_rcmax)         0 of 13
+conveyor_a_alpha_low             0.97 to 1.03  0.9921 (ss_hot_rcmin)      1.012 (ss_cold_rcmax)         0 of 13
+conveyor_a_alpha_high            0.97 to 1.03  0.9952 (ss_hot_rcmin)      1.015 (ss_cold_rcmax)         0 of 13
+conveyor_a_alpha_phase_1m        -1 to 1       -0.5435 (ff_hot_rcmin)     0.548 (ss_cold_rcmax)   deg   0 of 13
+conveyor_a_alpha_phase_5m        -3 to 3       -3.012 (ff_hot_rcmin)      3.069 (ss_cold_rcmax)   deg   2 of 13
+conveyor_a_alpha_bandwidth       100 or more   29.54 (ss_cold_rcmax)      126.3 (tt)              MHz   11 of 13
+conveyor_a_beta                  0.97 to 1.0   0.9887 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
+conveyor_a_beta_bandwidth        45 or more    30.71 (ff_hot_rcmax)       91.73 (ff_cold_rcmin)   MHz   4 of 13
+conveyor_a_gz                    0.15 or less  0.201 (ff_cold_rcmax)      0.2739 (ff_hot_rcmin)   uS    13 of 13
+conveyor_a_rx                    50 or less    23.2 (ff_cold_rcmin)       237.5 (ff_hot_rcmax)    Ohm   6 of 13
+conveyor_a_cy                    100 or less   53.83 (ss_cold_rcmin)      67.85 (ff_hot_rcmax)    fF    0 of 13
+conveyor_a_idd_off               1 or less     0.0003507 (ss_cold_rcmax)  1.757 (ff_hot_rcmin)    uA    3 of 13
+conveyor_b_alpha                 0.97 to 1.03  1.006 (ff_cold_rcmin)      1.008 (ff_hot_rcmax)          0 of 13
+conveyor_b_alpha_low             0.97 to 1.03  1.008 (ff_cold_rcmin)      1.011 (ss_cold_rcmax)         0 of 13
+conveyor_b_alpha_high            0.97 to 1.03  1.001 (ss_hot_rcmin)       1.005 (ff_cold_rcmax)         0 of 13
+conveyor_b_alpha_phase_1m        -1 to 1       0.3813 (sf_cold)           0.5864 (fs_hot)         deg   0 of 13
+conveyor_b_alpha_phase_5m        -3 to 3       1.877 (sf_cold)            2.891 (fs_hot)          deg   0 of 13
+conveyor_b_alpha_bandwidth       100 or more   58.95 (ss_cold_rcmax)      274.7 (ss_cold_rcmin)   MHz   5 of 13
+conveyor_b_beta                  0.97 to 1.0   0.9887 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
+conveyor_b_beta_bandwidth        45 or more    26.73 (ff_hot_rcmax)       78.01 (ff_cold_rcmin)   MHz   8 of 13
+conveyor_b_gz                    3 or less     0.2773 (ff_cold_rcmax)     0.3553 (ff_hot_rcmin)   uS    0 of 13
+conveyor_b_rx                    50 or less    23.2 (ff_cold_rcmin)       237.4 (ff_hot_rcmax)    Ohm   6 of 13
+conveyor_b_cy                    100 or less   81.32 (ss_cold_rcmin)      101.4 (ff_hot_rcmax)    fF    1 of 13
+conveyor_b_idd_off               1 or less     0.0003474 (ss_cold_rcmax)  1.753 (ff_hot_rcmin)    uA    3 of 13
+conveyor_gyrator_idd_on          140 or less   113.5 (ss_cold_rcmax)      187.9 (ff_hot_rcmin)    uA    7 of 13
+===============================  ============  =========================  ======================  ====  ========
+
+Missed budgets
+~~~~~~~~~~~~~~
+
+Eight budgets of the plan are missed at some corners.
+They are stretch rows and gate nothing, and the blocks' own rows (issues 11 and 12) will show what each costs.
+
+- Alpha bandwidth, 100 MHz.
+  The figure is the first frequency where Iout/I(R) departs 3 dB from its 10 kHz value, and above the buffer's closed-loop bandwidth I(R) falls with Vx while the cancelling current keeps rising with frequency, so alpha rises.
+  The lowest values are at ss_cold_rcmax: 27 MHz in the MICCII-, 30 MHz in A and 59 MHz in B.
+  What the zin rows see is the phase of alpha in the band, below.
+- Phase of alpha at 1 MHz, 1 deg, and at 5 MHz, 3 deg.
+  Forms A and B hold 0.6 deg at 1 MHz at every corner, and A reaches 3.07 deg at 5 MHz at ss_cold_rcmax.
+  The MICCII- spreads from -1.31 to 0.52 deg at 1 MHz and from -4.9 to 4.1 deg at 5 MHz, because its cancelling capacitor is small and its 5:11 mirror's lag moves with temperature.
+- Beta bandwidth, 45 MHz.
+  The follower reaches 27 MHz (B) and 31 MHz (A) at ff_hot_rcmax, and the MICCII- 38 MHz there.
+  The loop's crossing spans 28 to 58 MHz with at least 62 deg of margin, and a faster crossing at the hot corners needs more first-stage current.
+- Output conductance of A's copy into N, 0.15 uS.
+  It is 0.20 to 0.27 uS.
+  Its NMOS cascode works in weak inversion at 12 uA, where gm/gds of these devices is about 20, and the PMOS source adds a third.
+  At tt this adds about 80 Ohm in series with Lp, against 500 Ohm of omega Lp at 100 kHz.
+- Rx, 50 Ohm.
+  It is 23 Ohm at ff_cold_rcmin and up to 237 Ohm at ff_hot_rcmax, where the loop gain with X unloaded is lowest.
+  In the gyrator it adds at most 1.2% to R1 and R2.
+  In the specified block it asks for a pin resistor of 2 Rx/(2 alpha - 1), about 400 Ohm at ff_hot_rcmax, against the 100 Ohm drawn.
+- Input capacitance at Y, 100 fF.
+  Form B reaches 101 fF at ff_hot_rcmax, most of it its 6.5 um cancelling capacitor.
+- Supply with EN low, 1 uA.
+  It reaches 1.76 uA at ff 125 C, all leakage.
+- Supply of both gyrator conveyors, 140 uA.
+  It is 145 uA at tt and 188 uA at ff_hot_rcmin, with each conveyor carrying its own bias generator.
+  The gyrator will share one generator between its conveyors.
+
+The inverting buffer into 10 pF behind the 100 Ohm pin resistor keeps only 9.6 to 20.9 deg of phase margin (design review finding 13).
+That load belongs to the specified block, whose stability study expects it unstable, and we have not tried to widen it here.
+
+Hand checks
+-----------
+
+tests/test_conveyor.py compares three kinds of figure with a hand calculation at tt.
+
+Each comparison is also fed the measured value times 2, over 2 and with its sign turned, and must refuse all three, and a garbled or missing print must raise.
+The figures are those of ``python3 -m pytest -s tests/test_conveyor.py``.
+
+============================================  ==================  ==================  ==================
+comparison                                    conveyor_miccii     conveyor_minus      conveyor_plus
+============================================  ==================  ==================  ==================
+alpha, measured against the drawn ratio       1.1083 against 1.1  0.9999 against 1    1.0066 against 1
+(within 3%)
+1 - beta against 1/(1 + T0), T0 = 451         0.00216, 0.00221    0.00215, 0.00221    0.00215, 0.00221
+(within a factor 1.3)
+copy output conductance against the cascodes  481 against 500 nS  209 against 217 nS  295 against 313 nS
+(within a factor 1.5)
+============================================  ==================  ==================  ==================
+
+The drawn ratio is the replica's fingers over the output device's, times the Z mirror's finger ratio where there is one, over 2 for the MICCII-.
+T0 is the DC gain of the buffer loop broken at its feedback input, whose phase near 0 deg at low frequency also shows that the feedback is negative.
+The cascode formula sums gds_bottom gds_cascode/(gm + gmb + gds of the cascode) over the NMOS and PMOS stacks at Z, with the devices' operating points from the same run.
