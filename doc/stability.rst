@@ -370,3 +370,73 @@ The specified MICCII- core cannot be made stable at any bench termination within
 In this model the gyrator and the generalised impedance converter each meet every binding row that the model can judge (ql, rp, phase, passive, idd_on and stability at every termination) at the three corners studied, with at least 2.6 degrees of margin on the passive row.
 Neither meets the stretch row lp_nominal at ss_hot_rcmax, where C/G^2 alone is 1.38 times nominal.
 The gyrator's Lp depends less on its amplifiers (1.11 to 1.12 times C/G^2 against 1.21 to 1.29), so we prefer it as the core to build beside the specified block.
+
+At transistor level
+-------------------
+
+The specified block is built on the schematic from the conveyor of doc/conveyor.rst (miccii_inductor, with miccii_resistors and capacitor), and the zin, enable and ringdown benches of signoff/miccii_inductor.toml run at all 13 corners.
+The figures here are those of ``signoff run signoff/miccii_inductor.toml``, except where another run is named.
+
+The operating point
+~~~~~~~~~~~~~~~~~~~
+
+With X open, the copy's loop gain at DC is 2 alpha = 2.2, so Z sees a conductance of G (1 - 2 alpha), about -60 uS.
+The equilibrium sits 2 mV above VREF, but ngspice's operating point lands on a latched twin with Z at 0.13 V.
+The zin bench therefore holds Z at VREF through a 1 GH inductor for the operating point, and its AC figures are linearised about the equilibrium.
+They meet lp_model, rp, ql, phase, mc_rp and mc_ql at every corner (worst ql 13.3 at ss_cold_rcmax, worst phase 74.4 deg there), which proves nothing about stability.
+
+The pole
+~~~~~~~~
+
+The ringdown bench starts each case from that equilibrium, with Z held by a bench conductance that falls to zero as the 1 uA, 10 ns kick enters X.
+In every case at every corner the block leaves the equilibrium and latches with Z near a rail: the residual with X open is 418 to 545 mV, with 10 pF 496 to 544 mV, and every case ends 517 to 545 mV from the operating point, while the 1 nF case grows 3.0 to 4.0 times in 200 us before it saturates.
+The enable bench finds the same: after EN rises the bias settles in 0.053 to 0.064 us, but no case returns to the operating point, so settle reads the whole window.
+At ff_cold_rcmax and ff_cold_rcmin the enable transient stops with "timestep too small", so those two corners give no value.
+
+tests/test_miccii_growth.py kicks the block at tt with 1 nA, so that it stays linear for a few e-folds, and compares the growth of Z with the root of analysis/stability.py built from the conveyor's measured alpha, beta, Rx, Gz, Cy and Cz and its two bandwidths taken as single poles.
+``python3 -m pytest -s tests/test_miccii_growth.py`` gives 58.2 per us at transistor level against 79.0 per us in the model, within the test's factor of 2.
+The model counts the capacitance at X once in its budget and again in the measured rise of alpha, and its single poles stand in for a beta that falls faster than one pole, which we take to be most of the difference.
+
+So the right-half-plane pole is real at transistor level, and a DC solver, an AC bench and a kicked transient all show it.
+
+Three attempts
+~~~~~~~~~~~~~~
+
+Each attempt keeps the block as specified, one MICCII- with y1 = G, y2 = 2G and y3 = C and alpha above the Rp boundary, and changes only the conveyor.
+Each is a patch in analysis/attempts/, and ``make attempts`` applies it to a copy of the tree and runs the ringdown bench at every corner on the schematic.
+The table gives the block as built first, from the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 25 20 20
+
+   * - attempt
+     - change
+     - why it should help
+     - ringdown at tt
+     - worst ringdown (corner)
+   * - as built
+     - alpha 1.1, 5:11 Z mirror
+     - the specified design
+     - open 534 mV, 10 pF 534 mV, 1 nF growth 3.50, shift 534 mV
+     - open 545 mV (ss_cold_rcmax), 1 nF growth 4.04 (ss_hot_rcmax)
+   * - alpha_105
+     - alpha 1.05 from a 10:21 Z mirror with its PMOS source scaled to 2.1 Ib
+     - a copy loop gain of 2.1 instead of 2.2 leaves less gain for the lags to turn into a real root
+     - open 531 mV, 10 pF 531 mV, 1 nF growth 3.60, shift 531 mV
+     - open 541 mV (ff_cold_rcmax), 1 nF growth 4.18 (ss_hot_rcmax)
+   * - no_cancel
+     - no cancelling capacitor, so the Miller and X-node currents reach Z with a lead
+     - a lead in the copy offsets part of the lag that makes the root
+     - open 534 mV, 10 pF 534 mV, 1 nF growth 3.50, shift 534 mV
+     - open 545 mV (ss_cold_rcmax), 1 nF growth 4.04 (ss_hot_rcmax)
+   * - fast_copy
+     - Z mirror and its cascodes at 1 um length and a third of the gate area
+     - a faster copy moves the lag up, and the study puts the root near a tenth of it
+     - open 534 mV, 10 pF 534 mV, 1 nF growth 3.50, shift 534 mV
+     - open 545 mV (ss_cold_rcmax), 1 nF growth 4.02 (ss_hot_rcmax)
+
+None holds: every case of every attempt latches at every corner that ran.
+Under the attempts ngspice stopped with "timestep too small" at one corner for alpha_105 and fast_copy and at three for no_cancel.
+This is what the loop-gain argument above predicts, since each attempt moves a lag or the gain but leaves T(0) = 2 alpha above 1 with some lag in the loop.
+The ring rows of the specified block therefore stay pending with these figures, and the records can stand in the specification's out_of_reach key.
