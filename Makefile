@@ -7,15 +7,17 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout check-rings signoff signoff-primitives signoff-inductor test test-own clean
+.PHONY: all layout draw attempts check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
 
 all: signoff
+
+include tools/schematic.mk tools/headroom.mk
 
 # Layout of the primitive sample cells
 
 layout: build/samples.done
 
-LAYOUT_SCRIPTS = layout/samples.tcl layout/pair.tcl layout/resistors.tcl layout/capacitors.tcl
+LAYOUT_SCRIPTS = layout/samples.tcl layout/pair.tcl layout/resistors.tcl layout/capacitors.tcl layout/sweep.tcl
 
 build/samples.done: lib/*.tcl lib/extblock.py $(LAYOUT_SCRIPTS)
 	mkdir -p build/mag build/gds build/netlist
@@ -25,26 +27,58 @@ build/samples.done: lib/*.tcl lib/extblock.py $(LAYOUT_SCRIPTS)
 	for gds in build/gds/*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
 	touch $@
 
+# Random draw of accepted sizes, judged in drc, lvs and pex: a score, not
+# part of the sign-off. SEED picks the draw.
+
+SEED ?= 1
+
+draw: layout
+	SEED=$(SEED) $(MAGIC) layout/draw.tcl > build/draw.out 2>&1 || { tail -40 build/draw.out; exit 1; }
+	for gds in build/gds/draw_*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
+	signoff run build/draw.toml --only drc,lvs,pex
+
+# The three recorded attempts to stabilise the specified block, each a patch
+# applied to a copy of the tree, with the ringdown bench at every corner on
+# the schematic: a study, not part of the sign-off. A corner whose transient
+# does not converge is printed as not measured.
+
+ATTEMPTS = $(wildcard analysis/attempts/*.patch)
+
+attempts: netlists
+	for patch in $(ATTEMPTS); do \
+	    name=$$(basename $$patch .patch); copy=build/attempts/$$name; \
+	    rm -rf $$copy; mkdir -p $$copy; \
+	    git ls-files --cached --others --exclude-standard | grep -v '^build/' | tar -cf - -T - | tar -xf - -C $$copy; \
+	    ( cd $$copy && patch -p1 -s < ../../../$$patch && $(MAKE) -s netlists > netlists.out 2>&1 ) \
+	      || { echo "attempt $$name: the patch or its netlists failed"; exit 1; }; \
+	    ( cd $$copy && signoff sim signoff/miccii_inductor.toml ringdown --schematic --samples 0 > ringdown.out 2>&1 ) \
+	      || echo "attempt $$name: some runs gave no value"; \
+	    echo "attempt $$name:"; grep '^row' $$copy/ringdown.out; \
+	done
+
 # Our ring enclosure check on every sample cell
 
-SAMPLE_GDS = $(filter-out %_ring.gds %_core.gds %_hierarchy.gds,$(wildcard build/gds/*.gds))
+SAMPLE_GDS = $(filter-out %_ring.gds %_core.gds %_hierarchy.gds build/gds/draw_%,$(wildcard build/gds/*.gds))
 
 check-rings: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/check_rings.py $(SAMPLE_GDS)
 
 # Sign-off
 
-signoff: signoff-primitives signoff-inductor
+signoff: signoff-primitives signoff-inductor signoff-miccii
 
 signoff-primitives: layout
 	signoff run signoff/primitives.toml
 
-signoff-inductor: layout
+signoff-inductor: layout netlists
 	signoff run signoff/inductor.toml
+
+signoff-miccii: layout netlists
+	signoff run signoff/miccii_inductor.toml
 
 # Own tests, then everything
 
-test-own: layout check-rings
+test-own: layout check-rings netlists
 	tclsh tests/primitives.test
 	tclsh tests/model.test
 	python3 -m pytest -q tests

@@ -1,4 +1,4 @@
-# Lp, Rp and QL of the MICCII- grounded inductor and its alpha region.
+# Lp, Rp and QL of the MICCII- grounded inductor and its alpha region, and of the gyrator.
 
 package provide inductor_model 1.0
 
@@ -18,6 +18,9 @@ proc inductor_model::number {name value {sign any}} {
     set value $number
     if {$sign eq "positive" && $value <= 0} {
         error "$name must be positive, got '$value'"
+    }
+    if {$sign eq "nonnegative" && $value < 0} {
+        error "$name must not be negative, got '$value'"
     }
     return $value
 }
@@ -83,16 +86,107 @@ proc inductor_model::figures {alpha beta g c frequency} {
     return [dict create lp $lp rp $rp ql $ql region [region $alpha $beta]]
 }
 
-# Command line: tclsh model.tcl alpha beta G C frequency
-proc inductor_model::main {arguments} {
-    if {[llength $arguments] != 5} {
-        error "usage: tclsh model.tcl alpha beta G C frequency"
+# Gyrator of two conveyors, Zin = Rs + 1/Yin with
+# Yin = GL + k/(s (C + Cn) + Gn) and k = |alpha_a beta_a alpha_b beta_b| G^2.
+# Lp = Im(Zin)/omega, Rp = 1/Re(1/Zin) and QL = Im(Zin)/Re(Zin), as
+# analysis/cores.py reads them at the pin, so Lp is (C + Cn)/k only with GL = 0.
+proc inductor_model::gyrator_figures {alpha_a beta_a alpha_b beta_b g c cn gn gl rs frequency} {
+    variable open
+    set loop 1.0
+    foreach name {alpha_a beta_a alpha_b beta_b} {
+        set gain [number $name [set $name]]
+        if {$gain == 0} {
+            set loop 0.0
+        } elseif {$loop != 0} {
+            set loop [expr {$loop * abs($gain)}]
+        }
     }
-    set result [figures {*}$arguments]
-    set codes {inverted short negative_inductance resistive negative_resistance lossless positive_resistance}
+    set g [number G $g positive]
+    set c [number C $c positive]
+    set cn [number Cn $cn nonnegative]
+    set gn [number Gn $gn nonnegative]
+    set gl [number GL $gl nonnegative]
+    set rs [number Rs $rs nonnegative]
+    set frequency [number frequency $frequency positive]
+
+    # Inputs far outside a circuit's range can overflow a double
+    if {[catch {gyrator_pin_figures $loop $g $c $cn $gn $gl $rs $frequency} result]} {
+        error "the gyrator's figures leave the range of a double at these inputs"
+    }
+
+    # A figure past the open stand-in reads as open
+    foreach name {lp rp ql} {
+        set value [dict get $result $name]
+        if {$value == 0} {
+            dict set result $name 0.0
+        } elseif {$value > $open} {
+            dict set result $name $open
+        }
+    }
+    return $result
+}
+
+proc inductor_model::gyrator_pin_figures {loop g c cn gn gl rs frequency} {
+    variable open
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set k [expr {$loop * $g * $g}]
+    set susceptance [expr {$omega * ($c + $cn)}]
+
+    # Zin = (Rs D + N)/D, N = Gn + j omega (C + Cn), D = k + GL N
+    set d_real [expr {$k + $gl * $gn}]
+    set d_imag [expr {$susceptance * $gl}]
+    set d_squared [expr {$d_real * $d_real + $d_imag * $d_imag}]
+    set top_real [expr {$rs * $d_real + $gn}]
+    set top_imag [expr {$susceptance * ($rs * $gl + 1.0)}]
+
+    # Re(Zin) |D|^2, never negative
+    set loss [expr {$rs * $d_squared + $gn * $d_real + $susceptance * $d_imag}]
+
+    # D = 0 only with an open loop and no GL, nothing at the pin
+    if {$d_squared == 0} {
+        set lp $open
+    } else {
+        set lp [expr {($c + $cn) * $k / $d_squared}]
+    }
+    if {$loss == 0} {
+        set rp $open
+    } else {
+        set rp [expr {($top_real * $top_real + $top_imag * $top_imag) / $loss}]
+    }
+    # An open loop stores no energy, so its QL is 0 even with nothing at the pin
+    if {$k == 0} {
+        set ql 0.0
+    } elseif {$loss == 0} {
+        set ql $open
+    } else {
+        set ql [expr {$susceptance * $k / $loss}]
+    }
+    return [dict create lp $lp rp $rp ql $ql]
+}
+
+proc inductor_model::print {result} {
     puts [format "model_lp_uh = %.6g" [expr {[dict get $result lp] * 1e6}]]
     puts [format "model_rp_kohm = %.6g" [expr {[dict get $result rp] * 1e-3}]]
     puts [format "model_ql = %.6g" [dict get $result ql]]
+}
+
+# Command line: tclsh model.tcl alpha beta G C frequency, or
+# tclsh model.tcl gyrator alpha_a beta_a alpha_b beta_b G C Cn Gn GL Rs frequency
+proc inductor_model::main {arguments} {
+    if {[lindex $arguments 0] eq "gyrator"} {
+        if {[llength $arguments] != 12} {
+            error "usage: tclsh model.tcl gyrator alpha_a beta_a alpha_b beta_b G C Cn Gn GL Rs frequency"
+        }
+        set result [gyrator_figures {*}[lrange $arguments 1 end]]
+        print $result
+        return
+    }
+    if {[llength $arguments] != 5} {
+        error "usage: tclsh model.tcl alpha beta G C frequency, or tclsh model.tcl gyrator alpha_a beta_a alpha_b beta_b G C Cn Gn GL Rs frequency"
+    }
+    set result [figures {*}$arguments]
+    set codes {inverted short negative_inductance resistive negative_resistance lossless positive_resistance}
+    print $result
     puts [format "model_region = %d" [expr {[lsearch $codes [dict get $result region]] + 1}]]
 }
 

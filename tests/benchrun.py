@@ -1,8 +1,10 @@
-"""Runs that several tests share: a bench at tt through signoff, and a bare ngspice deck."""
+"""Runs that several tests share: a bench at tt through signoff, a bare ngspice deck, and a post script on a written run log."""
 
+import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,3 +34,46 @@ def ngspice(deck, folder, kit=False):
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
     assert values, result.stdout
     return values
+
+
+def figures(text, names):
+    """Each named figure from exactly one line name = number, finite."""
+    values = {}
+    for name in names:
+        lines = re.findall(rf"^{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.M)
+        if len(lines) != 1:
+            raise ValueError(f"{name} printed {len(lines)} times")
+        if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", lines[0]):
+            raise ValueError(f"{name} = {lines[0]!r} is not a number")
+        value = float(lines[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {lines[0]}")
+        values[name] = value
+    return values
+
+
+def write_run_log(folder, template, base, values=None, lines=None):
+    """run.log from a template with some figures replaced, or from given lines."""
+    if lines is None:
+        values = dict(base, **(values or {}))
+        text = template.format(**{name: value if isinstance(value, str) else repr(value)
+                                  for name, value in values.items()})
+    else:
+        text = "\n".join(lines) + "\n"
+    (folder / "run.log").write_text(text)
+    return folder
+
+
+def run_post(script, folder, environment=None, python=sys.executable, argument=True):
+    """A post script on a run folder, as signoff runs it from the project's root."""
+    command = [str(python), str(script)] + ([str(folder)] if argument else [])
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=environment or dict(os.environ), timeout=30)
+
+
+def printed_ratio(result):
+    """model_lp_uh and lp_over_model, each printed exactly once."""
+    assert result.returncode == 0, result.stderr
+    found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)
+    assert sorted(name for name, _ in found) == ["lp_over_model", "model_lp_uh"], result.stdout
+    return {name: float(value) for name, value in found}

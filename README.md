@@ -1,6 +1,6 @@
 # Grounded simulated inductor on SG13G2
 
-A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2 kit, simulated by one MICCII- conveyor with R1 and R2 in rppd and C in cap_cmim (L = C/G^2). The layout is drawn from our own Magic Tcl library of parameterised primitives in lib/.
+A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2 kit, L = C/G^2 with G in rppd and C in cap_cmim. Two blocks are built to one specification: inductor, the delivered gyrator of two conveyors, and miccii_inductor, the specified single MICCII-. The layout is drawn from our own Magic Tcl library of parameterised primitives in lib/.
 
 ## Commands
 
@@ -8,14 +8,17 @@ A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2
 |---|---|
 | `make` | builds every layout, netlist and view from source and signs off every block |
 | `make test` | runs our own tests and then `make` |
+| `make headroom` | prints VDS - VDSAT of every conveyor device at the extreme corners |
+| `make attempts` | applies each recorded attempt to stabilise the specified block to a copy of the tree and runs its ringdown bench |
+| `make draw SEED=N` | draws random accepted primitive sizes and runs drc, lvs and pex on them, a score only |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make test`.
 
 ## Tools
 
-The build needs Magic 8.3, ngspice, KLayout with its Python module (`$PYTHON_EXE`), tclsh with tcltest, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which the project uses and does not contain. The kit is found under `$PDK_ROOT`.
+The build needs Magic 8.3, ngspice, xschem 3.4, KLayout with its Python module (`$PYTHON_EXE`), tclsh with tcltest, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`, which the project uses and does not contain. The kit is found under `$PDK_ROOT`.
 
-`signoff run signoff/primitives.toml` and `signoff run signoff/inductor.toml` judge the two configurations. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
+`signoff run signoff/primitives.toml`, `signoff run signoff/inductor.toml` and `signoff run signoff/miccii_inductor.toml` judge the three configurations. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met or not built yet.
 
 ## Layout
 
@@ -23,11 +26,12 @@ The build needs Magic 8.3, ngspice, KLayout with its Python module (`$PYTHON_EXE
 |---|---|
 | lib/ | the primitive library, a Tcl package for Magic, and the EXTBlock pass for rppd |
 | layout/ | scripts that build cells from the library |
+| xschem/ | schematics and symbols, written by tools/schematic.py from the cell descriptions in xschem/source/ |
 | benches/ | ngspice decks for sign-off and their post script |
 | analysis/ | the hand analysis, the stability study and the Tcl model |
-| tools/ | our own layout checks |
+| tools/ | our own layout checks and the schematic writer |
 | signoff/ | configurations, the copied limits and the pending list |
-| doc/ | the primitives, the analysis, the stability study and the design review table |
+| doc/ | the primitives, the conveyor, the analysis, the stability study and the design review table |
 | tests/ | own tests, with cases/ for inputs we write and fixtures/ for files taken from elsewhere |
 
 Everything under build/ is made by `make`. The files signoff/*.limits.toml are copies of the specification and are never edited.
