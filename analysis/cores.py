@@ -175,8 +175,9 @@ def gyrator_network(p, branches):
     network.node("n")
     network.admittance("n", None, p["n_conductance"], p["c"] + p["inner"])
     network.admittance("x", None, p["x_conductance"])
-    transconductor(network, "gm1", "x", "n", 1.0, p)
-    transconductor(network, "gm2", "n", "x", -1.0, p)
+    first, second = p.get("copy_gains", (1.0, 1.0))
+    transconductor(network, "gm1", "x", "n", first, p)
+    transconductor(network, "gm2", "n", "x", -second, p)
     return network
 
 

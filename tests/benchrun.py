@@ -1,10 +1,12 @@
 """Runs that several tests share: a bench at tt through signoff, a bare ngspice deck, and a post script on a written run log."""
 
+import functools
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +21,27 @@ def tt_figures(config, bench, pattern):
     assert result.returncode == 0, result.stdout + result.stderr
     log = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / "tt" / "run.log"
     return {name: float(value) for name, value in re.findall(pattern, log.read_text(), re.M)}
+
+
+def built_netlist(cell):
+    """build/xschem/CELL.spice, made by make netlists if it is missing."""
+    netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
+    if not netlist.is_file():
+        result = subprocess.run(["make", "netlists"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+    assert netlist.is_file(), f"make netlists left no {cell}.spice"
+    return netlist
+
+
+@functools.lru_cache(maxsize=None)
+def schematic_log(config, bench):
+    """run.log of one bench at tt on the schematics, run once per test session in a folder of its own."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{bench}_tt_"))
+    result = subprocess.run(
+        ["signoff", "sim", config, bench, "--schematic", "--corner", "tt", "--samples", "0", "--out", str(folder)],
+        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (folder / "spec" / bench / "tt" / "run.log").read_text()
 
 
 def ngspice(deck, folder, kit=False):

@@ -1,8 +1,6 @@
 """Growth of the specified block after its release, X open, against the model's root at tt."""
 
-import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +14,7 @@ sys.path.insert(0, str(ROOT / "analysis"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import stability  # noqa: E402
-from benchrun import KIT, figures  # noqa: E402
+from benchrun import KIT, built_netlist, figures, schematic_log  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "xschem" / "miccii_inductor.spice"
@@ -49,23 +47,9 @@ def deck_output(case, folder):
     return result.stdout
 
 
-def conveyor_log(folder):
-    """The conveyor bench's log at tt, run from the schematics into a folder of its own."""
-    result = subprocess.run(
-        ["signoff", "sim", CONFIG, "conveyor", "--schematic", "--corner", "tt", "--samples", "0",
-         "--out", str(folder)],
-        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return (folder / "spec" / "conveyor" / "tt" / "run.log").read_text()
-
-
 @pytest.fixture(scope="module")
 def netlist():
-    if not NETLIST.is_file():
-        result = subprocess.run(["make", "netlists"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-        assert result.returncode == 0, result.stdout + result.stderr
-    assert NETLIST.is_file(), "make netlists left no miccii_inductor.spice"
-    return NETLIST
+    return built_netlist("miccii_inductor")
 
 
 @pytest.fixture(scope="module")
@@ -74,7 +58,7 @@ def runs(netlist, tmp_path_factory):
     with ThreadPoolExecutor(max_workers=3) as pool:
         growth = pool.submit(deck_output, "miccii_growth.spice", folder / "growth")
         capacitance = pool.submit(deck_output, "miccii_growth_cz.spice", folder / "cz")
-        conveyor = pool.submit(conveyor_log, folder / "conveyor")
+        conveyor = pool.submit(schematic_log, CONFIG, "conveyor")
         return {
             "growth": figures(growth.result(), GROWTH),
             "capacitance": figures(capacitance.result(), CAPACITANCE),

@@ -88,6 +88,7 @@ print lp_uh rp_kohm lp_over_nominal
 * smallest Re(Yin) above the band (design review G7)
 let re_yin = real(1 / zin) * 1e6
 meas ac re_yin_min_us min re_yin from=5Meg to=500Meg
+meas ac re_yin_negative_hz when re_yin=0 cross=1 from=5Meg to=500Meg
 
 * conveyors, with their designed signs
 let alpha_a_ac = -i(vza) / i(vra)
