@@ -390,8 +390,8 @@ The pole
 
 The ringdown bench starts each case from that equilibrium, with Z held by a bench conductance that falls to zero as the 1 uA, 10 ns kick enters X.
 In every case at every corner the block leaves the equilibrium and latches with Z near a rail: the residual with X open is 418 to 545 mV, with 10 pF 496 to 544 mV, and every case ends 517 to 545 mV from the operating point, while the 1 nF case grows 3.0 to 4.0 times in 200 us before it saturates.
-The enable bench finds the same: after EN rises the bias settles in 0.053 to 0.064 us, but no case returns to the operating point, so settle reads the whole window.
-At ff_cold_rcmax and ff_cold_rcmin the enable transient stops with "timestep too small", so those two corners give no value.
+The enable bench finds the same at all 13 corners: after EN rises the bias settles in 0.053 to 0.058 us, but no case returns to the operating point (the worst ends 545 mV off at ff_cold_rcmax), so settle reads the whole window.
+The enable deck runs with a charge tolerance 100 times below ngspice's default, without which its transient stopped with "timestep too small" at ff_cold_rcmax and ff_cold_rcmin.
 
 tests/test_miccii_growth.py kicks the block at tt with 1 nA, so that it stays linear for a few e-folds, and compares the growth of Z with the root of analysis/stability.py built from the conveyor's measured alpha, beta, Rx, Gz, Cy and Cz and its two bandwidths taken as single poles.
 ``python3 -m pytest -s tests/test_miccii_growth.py`` gives 58.2 per us at transistor level against 79.0 per us in the model, within the test's factor of 2.

@@ -36,9 +36,10 @@ vdd_lflo vdd_lflo 0 {vdd}
 xlflo x_lflo vref en vdd_lflo 0 miccii_inductor
 c_lflo x_lflo vref 1n
 b_lflo x_lflo 0 i = 0.01 * v(low) / {vdd} * (v(x_lflo) - v(0))
-* Gear integration and tighter tolerances: with the defaults, the latching
-* transients stopped with 'timestep too small' at up to five corners.
-.option method=gear
+* Gear integration and a charge tolerance 100 times below the default:
+* with either default, the latching transients stopped with 'timestep too
+* small' at the bias nodes.
+.option method=gear chgtol=1e-16
 
 .control
 tran 20n 401u 0 40n
