@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout draw attempts check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
+.PHONY: all layout draw attempts wake-attempts check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
 
 all: signoff
 
@@ -37,23 +37,30 @@ draw: layout
 	for gds in build/gds/draw_*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
 	signoff run build/draw.toml --only drc,lvs,pex
 
-# The three recorded attempts to stabilise the specified block, each a patch
-# applied to a copy of the tree, with the ringdown bench at every corner on
-# the schematic: a study, not part of the sign-off. A corner whose transient
-# does not converge is printed as not measured.
+# Recorded attempts, each a patch applied to a copy of the tree with one
+# bench at every corner on the schematic: a study, not part of the
+# sign-off. attempts holds the three to stabilise the specified block, with
+# its ringdown bench; wake-attempts the three against the gyrator's limit
+# cycle with 10 pF at X, with the wake bench. A corner whose transient does
+# not converge is printed as not measured.
 
-ATTEMPTS = $(wildcard analysis/attempts/*.patch)
+attempts: ATTEMPTS = $(wildcard analysis/attempts/*.patch)
+attempts: ATTEMPT_CONFIG = signoff/miccii_inductor.toml
+attempts: ATTEMPT_BENCH = ringdown
+wake-attempts: ATTEMPTS = $(wildcard analysis/wake/*.patch)
+wake-attempts: ATTEMPT_CONFIG = signoff/inductor.toml
+wake-attempts: ATTEMPT_BENCH = wake
 
-attempts: netlists
+attempts wake-attempts: netlists
 	for patch in $(ATTEMPTS); do \
 	    name=$$(basename $$patch .patch); copy=build/attempts/$$name; \
 	    rm -rf $$copy; mkdir -p $$copy; \
 	    git ls-files --cached --others --exclude-standard | grep -v '^build/' | tar -cf - -T - | tar -xf - -C $$copy; \
 	    ( cd $$copy && patch -p1 -s < ../../../$$patch && $(MAKE) -s netlists > netlists.out 2>&1 ) \
 	      || { echo "attempt $$name: the patch or its netlists failed"; exit 1; }; \
-	    ( cd $$copy && signoff sim signoff/miccii_inductor.toml ringdown --schematic --samples 0 > ringdown.out 2>&1 ) \
+	    ( cd $$copy && signoff sim $(ATTEMPT_CONFIG) $(ATTEMPT_BENCH) --schematic --samples 0 > bench.out 2>&1 ) \
 	      || echo "attempt $$name: some runs gave no value"; \
-	    echo "attempt $$name:"; grep '^row' $$copy/ringdown.out; \
+	    echo "attempt $$name:"; grep -E '^(row|$(ATTEMPT_BENCH) )' $$copy/bench.out; \
 	done
 
 # Our ring enclosure check on every sample cell

@@ -104,7 +104,8 @@ Where that test comes with a later part of the work, the last column says "not b
      - moderate
      - The buffer loop is designed for the largest bench load at X, and the tank and resonator benches run at every corner.
      - The conveyor bench prints the inverting buffer's loop phase margin with 10 pF behind the 100 Ohm pin resistor (stretch row conveyor_tank_phase_margin of signoff/miccii_inductor.toml), 9.6 to 20.9 deg over the 13 corners.
-       Ringdown row ring_tank and the resonator bench, not built yet.
+       Ringdown row ring_tank of both blocks at 13 corners.
+       The resonator bench, not built yet.
    * - R1
      - No bench checks that the inductor reaches its working state after EN rises.
        A replacement core that is stable at its operating point but also has a saturated state, as a two-amplifier converter can, may sit with EN low for milliseconds with X at high impedance and only a capacitor on it.
@@ -112,8 +113,9 @@ Where that test comes with a later part of the work, the last column says "not b
      - serious
      - The enable and bursts benches precharge X to each rail (capacitive load) before EN rises, and fail unless X, Y and Z return to the checked operating point.
      - benches/miccii/enable.spice precharges 10 pF and 1 nF to each rail and has an X-open case, and settle reads the whole window unless X, Y and Z all return within 10 mV.
-       The specified block fails it at every corner that converged, waking latched.
-       The gyrator's enable bench and both bursts benches, not built yet.
+       The specified block fails it at all 13 corners, waking latched.
+       benches/gyrator/enable.spice adds X-open cases with N pulled to each rail, and the gyrator fails it at 12 corners in its 10 pF cases, which end in a limit cycle (doc/inductor.rst).
+       Both bursts benches, not built yet.
 
 Second round: the gyrator
 -------------------------
@@ -135,25 +137,26 @@ Each row gives the case in our words, the fix we made, and what covers it.
      - serious
      - N and the plate of C are held at VREF while EN is low, never at a rail.
        In the conveyor cells every inner gate is parked at a rail by a switch, and X and Z are left at high impedance, so the holding switches belong to the gyrator block.
-     - Enable bench, X open with N started at each rail, not built yet (issue 12).
+     - benches/gyrator/enable.spice, X open with N pulled to each rail through 100 Ohm against the hold switch while EN is low: both cases return at all 13 corners.
        The conveyor bench prints the supply current with EN low (stretch rows conveyor_a_idd_off and conveyor_b_idd_off).
    * - G2
      - With 10 pF or 1 nF at X and X precharged to a rail, a correct block has not returned within a 5 us burst, and a supply current read during recovery fails idd_on.
      - serious
      - The return is judged after at least ten decay times of the load, settle is read on the bias reference current, and idd_on after X has returned.
-     - Enable and bursts benches, not built yet.
+     - The enable benches, over 400 us for the specified block and 200 us for the gyrator, whose slowest 1 nF decay time is 11 us by its decay bench.
+       The bursts benches, not built yet.
    * - G3
      - Measured as -Iz/(2 Ix), the gyrator's copies read 0.5 with opposite signs, and lp_over_model reads about -0.25 on a correct block.
      - moderate
      - Each gyrator copy's gain is Iout/I(R) with its designed sign, 1.00 +- 0.03, and the model takes the magnitude of the loop's product.
      - benches/conveyor.spice prints a_alpha (copy pulled from N) and b_alpha (copy pushed into X) with their signs, held by the stretch rows conveyor_a_alpha and conveyor_b_alpha at 13 corners.
        tests/test_conveyor.py compares both with the drawn 1:1 ratio.
-       The zin bench and lp_model row of the gyrator, not built yet.
+       The gyrator's zin bench measures both on separate instances and its lp_model row holds at 13 corners, and tests/test_gyrator_model.py covers the model's magnitude.
    * - G4
      - The first draft of the gyrator left out the study's 100 Ohm pin resistor, which halves the 1 nF root and slows G2.
      - moderate
      - The gyrator keeps the 100 Ohm rppd pin resistor.
-     - The gyrator schematic, not built yet (issue 12).
+     - xschem/source/resistors.cir, whose pin unit the zin bench measures as rs_ohm, and analysis/model.tcl, which takes it.
    * - G5
      - A follower compensated by a capacitor from its first-stage output to VDD has no value that is clean at both ss 125 C and ff -40 C.
      - serious
@@ -169,9 +172,10 @@ Each row gives the case in our words, the fix we made, and what covers it.
        In the follower the chain is entered at its PMOS diode and in the inverting form at its NMOS diode, because Y moves against X there.
        The phase of alpha at 1 MHz is within 0.6 deg of zero at all 13 corners in the gyrator's two forms, and from -1.31 to 0.52 deg in the MICCII-.
      - Stretch rows conveyor_a_alpha_phase_1m, conveyor_b_alpha_phase_1m and conveyor_miccii_alpha_phase_1m, and the 5 MHz rows beside them.
-       Zin rows phase and ql, not built yet.
+       Zin rows phase and ql of both blocks at 13 corners.
    * - G7
      - Re(Yin) turns negative above about 70 MHz, down to -3.4 mS near 150 to 170 MHz at the cold corners, which an inductive load at the pin could excite.
      - moderate
      - The zin bench prints the smallest Re(Yin) from 5 to 500 MHz and where it turns negative, and the datasheet states the pin's high-frequency limit.
-     - Zin stretch figure and datasheet, not built yet.
+     - Stretch row hf_re_yin of the gyrator's zin bench at 13 corners.
+       The datasheet, not built yet.

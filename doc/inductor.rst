@@ -43,68 +43,144 @@ X moves by omega Lp times the current, 10 mV at 1 MHz for 2 uA.
 Results
 -------
 
-The figures are those of ``signoff run signoff/inductor.toml`` on the schematics, at all 13 corners and, for the mc rows, 30 fixed-seed samples at tt, and for the ring rows those of ``signoff sim signoff/inductor.toml ringdown --schematic --samples 0`` after the bench took its hold of N.
+The figures are those of ``signoff run signoff/inductor.toml`` on the schematics, at all 13 corners and, for the mc rows, 30 fixed-seed samples at tt.
 No layout exists yet, so each row's layout item stays pending.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 60
+   :widths: 14 22 40 24
 
    * - row
      - limit
      - worst on the schematic
+     - margin
    * - idd_on
      - 200 uA or less
-     - 125 to 149 uA at the 5 hot corners, no value at 8 corners
+     - 148.6 uA at ff_hot_rcmin
+     - 51.4 uA, but see the limit cycle below
    * - lp_model
      - 0.9 to 1.1
      - 1.050 at ss_cold_rcmin
+     - 0.050
    * - rp
      - 0 kOhm or more
      - 57.8 kOhm at ss_cold_rcmin
+     - 57.8 kOhm
    * - ql
      - 5 or more
      - 14.2 at ss_cold_rcmax
+     - 9.2
    * - mc_rp
      - 0 kOhm or more, 30 samples
      - 91.0 kOhm, tt sample 27
+     - 91.0 kOhm
    * - mc_ql
      - 5 or more, 30 samples
      - 15.8, tt sample 27
+     - 10.8
    * - phase
      - 60 deg or more
      - 66.1 deg at ff_hot_rcmin
+     - 6.1 deg
    * - passive
      - 90 deg or less
      - 88.1 deg at ff_hot_rcmin
+     - 1.9 deg
    * - settle
      - 1 us or less
-     - 0.056 to 0.062 us at the 5 hot corners, no value at 8 corners
+     - 200 us, the whole window, at 12 corners
+     - missed
    * - ring_open
      - 1 mV or less
      - 0.0069 mV at ff_hot_rcmax
+     - 0.993 mV
    * - ring_tank
      - 1 mV or less
      - 0.058 mV at ff_hot_rcmax
+     - 0.942 mV
    * - ring_lf
      - 1 or less
      - 0.34 at ff_hot_rcmax
+     - 0.66
    * - ring_op
      - 10 mV or less
      - 0.0069 mV at ff_hot_rcmax
+     - 9.99 mV
 
-The enable bench's transient stops with "timestep too small" shortly after EN rises at 8 of the 13 corners, tt and every cold corner among them.
-Where it ran, every case, N pulled to either rail and the pin precharged to either rail with 10 pF or 1 nF, ended within 0.1 uV of the operating point, so G1 did not occur there.
-At ss_hot_rcmin one enable run took about 10 minutes.
+The enable bench returns in five of its seven cases at every corner: X open, X open with N pulled to either rail against the hold switch (design review G1), and 1 nF precharged to either rail.
+The bias settles in 0.055 to 0.062 us.
+The two cases with 10 pF precharged to a rail return only at ff_hot_rcmin, and at the other 12 corners end in the limit cycle below, so settle reads the whole window there and idd_on is read during the oscillation.
+The enable deck runs with a charge tolerance 100 times below ngspice's default, without which its transient stopped with "timestep too small" soon after EN rose at 8 corners, and over a 200 us window, ten times the slowest 1 nF decay time of the decay bench with room for the slew.
+With both, the enable bench took 13.5 minutes over the 13 corners on 8 cores.
+
+ring_lf is the last over the first amplitude of the 1 nF case within 200 us.
+The ringdown bench's 10 fC kick puts only 10 uV on 1 nF, about the deck's voltage tolerance, so at ff_hot_rcmax ring_lf compares what the solver leaves rather than a ring, while the decay bench's 1 pC kick shows the ring decaying at 0.092 per us at that corner.
+
 The stretch figure of design review G7, the smallest Re(Yin) from 5 to 500 MHz, is printed as re_yin_min_us and held by the stretch row hf_re_yin.
-It is at least 1.41 uS at every corner, the least at ff_hot_rcmin, in the clean run of the fault trial named below, and it reached -0.53 uS there with eight RL units.
+It is at least 1.41 uS at every corner, the least at ff_hot_rcmin, so re_yin_negative_hz, the frequency where it would turn negative, has no value; with eight RL units it had reached -0.53 uS there.
+
 The planted latching case, tests/faults/conveyor_b_sign_reversed.patch, gives B the copy that pulls from X, so the loop turns positive, and it is a [[fault]] of signoff/inductor.toml that must fail ring_op on the schematic.
 A block latched this way is latched already at its DC operating point, where a kick shows no departure, so the ringdown bench holds N through 1 mS at the voltage that two secant steps find to carry no current, and releases it as the kick enters X.
 With the fault planted, ``signoff sim signoff/inductor.toml ringdown --schematic --corner tt`` in a patched copy of the tree gave a residual and op_shift of 530 mV.
 
+Limit cycle with 10 pF at X
+---------------------------
+
+With 10 pF at X precharged to either rail, the gyrator does not return when EN rises but settles into a steady oscillation, at 12 of the 13 corners.
+The study bench benches/gyrator/wake.spice runs these two cases alone over 41 us beside a reference block that is on from the start.
+In ``signoff sim signoff/inductor.toml wake --schematic --samples 0`` the pin's peak-to-peak over the last 5 us was 295 mV at ff_hot_rcmax to 411 mV at ff_cold_rcmax, and 0.28 mV at ff_hot_rcmin, the one corner that returns.
+The 1 nF cases and the X-open cases of the enable bench return at every corner, and so does the 10 pF case of the ringdown bench, whose kick moves X by 1 mV.
+
+At tt in that run the pin swings from 0.421 to 0.816 V and N from 0.12 to 1.04 V, nearly rail to rail.
+Buffer A's output follows the pin only down to 0.448 V, where the current it must take from R1, (0.6 - 0.448) V over 20 kOhm or 7.6 uA, meets the fixed current of its NMOS sink.
+Above VREF its PMOS output sources what the loop asks.
+The copy follows the output device, so A's copy can pull much more from N than it can push, and B's copy into X is lopsided in the same way once B's output clips, between 0.405 and 0.886 V.
+The clipped currents lag the ring at the fundamental, and that lag is a negative conductance at X which at this amplitude outweighs GL, so the ring grows until both buffers clip and stays there.
+
+Three attempts are recorded as patches in analysis/wake/, and ``make wake-attempts`` applies each to a copy of the tree and runs the wake bench at every corner.
+Their figures are those of that target's run in this tree.
+
+==================  ==============================================  ==========================================================
+attempt             change                                          result with 10 pF from a rail
+==================  ==============================================  ==========================================================
+rl_five_units       RL of five units, 50 kOhm                       returns at the six hot corners, keeps 333 to 363 mV at tt
+                                                                    and the six cold corners
+degenerated_pairs   each input device of both buffers degenerated   keeps 286 to 420 mV at all 13 corners
+                    by one 10 kOhm unit
+output_w2_l1        output and copy mirror devices at W/L 2 in      returns at 12 corners, keeps 126 mV at ff_cold_rcmax, but
+                    place of 16                                     the reference sits at a second DC state with N 344 to
+                                                                    463 mV above VREF at ss_hot_rcmax, ss_hot_rcmin,
+                                                                    ff_hot_rcmin and fs_hot
+==================  ==============================================  ==========================================================
+
+More damping buys only the hot corners, where the ring is already weakest, and a smaller output device trades the cycle for a latched operating point, since B's output can then no longer source what N asks at the hot corners.
+The cause is the lopsided output, so the next attempt is a limit on each output device's current near 1.5 times its sink, with its own cascode bias, which makes the copies clip alike both ways while the first stage keeps its drive at the ends of N's range.
+
+Against the model
+-----------------
+
+tests/test_gyrator_cores.py runs the gyrator at tt on the schematic and analysis/cores.py with the conveyors' measured figures in place of the budget's, and compares Lp and QL at 1 MHz with X open and the decay rate of the slowest mode, the ring with 1 nF at X.
+The schematic's Lp and QL come from the zin bench.
+The decay comes from the study bench benches/gyrator/decay.spice, which holds N as the ringdown bench does, kicks X with 1 pC, and reads the ring's half peak-to-peak 30 us apart.
+Each measured figure goes where its bench measured it.
+alpha and beta are taken against the current in the conveyor's own resistor, so the model's E nodes carry no capacitance of their own: with Cn and Cy there as well, cores.py copied that capacitive current a second time and read QL as 8.5.
+The copy of B leads and that of A lags at 1 MHz, by 0.47 and 0.12 deg at tt, which no pole stands for, so the model's copies have none.
+
+The figures of ``python3 -m pytest -s tests/test_gyrator_cores.py``:
+
+=======================  =========  ===========  ==========
+figure at tt             schematic  cores.py     accepted
+=======================  =========  ===========  ==========
+Lp at 1 MHz, uH          873.5      852.8        within 10%
+QL at 1 MHz              17.5       14.4         within 40%
+decay with 1 nF, 1/us    0.103      0.108        within 40%
+=======================  =========  ===========  ==========
+
+QL is the least exact because it is the small difference of the losses and the negative conductance that the loop's lag gives, about 1/(omega Lp) per radian of lag, 181 uS per radian at 1 MHz.
+At every corner, ``signoff sim signoff/inductor.toml decay --schematic --samples 0`` gives decay rates from 0.089 per us at ss_hot_rcmax, a decay time of 11 us, to 0.147 per us at ff_hot_rcmin.
+
 Not done yet
 ------------
 
-- The second simulation of issue 12, Lp, QL and the slowest ringdown decay at tt against analysis/cores.py with the conveyors' measured figures.
-- A converging enable transient at every corner.
+- A block that returns from a rail with 10 pF at X, which the enable and bursts rows need.
 - The layout, and with it every row's layout item.

@@ -1,0 +1,54 @@
+Wake-up of the gyrator with 10 pF at X precharged to each rail, 40 us
+
+* A study bench that no row reads: the two cases of the enable bench that
+* end in a limit cycle, alone and over a shorter window, for the recorded
+* attempts in analysis/wake/. The precharge is the enable bench's. A case
+* that returns ends with the pin's peak-to-peak below a millivolt.
+
+.param vref = 0.6
+
+vref vref 0 {vref}
+ven en 0 pwl(0 0 1u 0 1.1u {vdd})
+vlow low 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
+vrail vrail 0 {vdd}
+von on 0 {vdd}
+
+* reference, on from the start
+vdd_ref vdd_ref 0 {vdd}
+xref x_ref vref on vdd_ref 0 inductor
+vdd_high vdd_high 0 {vdd}
+xhigh x_high vref en vdd_high 0 inductor
+c_high x_high vref 10p
+b_high x_high vrail i = 0.01 * v(low) / {vdd} * (v(x_high) - v(vrail))
+vdd_low vdd_low 0 {vdd}
+xlow x_low vref en vdd_low 0 inductor
+c_low x_low vref 10p
+b_low x_low 0 i = 0.01 * v(low) / {vdd} * v(x_low)
+
+* as in the enable bench
+.option method=gear chgtol=1e-16
+
+.control
+tran 5n 41u 0 20n
+
+meas tran ref_x find v(x_ref) at=41u
+meas tran ref_n find v(xref.n) at=41u
+meas tran vref_level find v(vref) at=41u
+meas tran high_max max v(x_high) from=36u to=41u
+meas tran high_min min v(x_high) from=36u to=41u
+meas tran low_max max v(x_low) from=36u to=41u
+meas tran low_min min v(x_low) from=36u to=41u
+let high_pp_mv = 1e3 * (high_max - high_min)
+let low_pp_mv = 1e3 * (low_max - low_min)
+let ref_n_offset_mv = 1e3 * (ref_n - vref_level)
+
+* ranges of N and of each buffer's X in the high case
+meas tran n_max max v(xhigh.n) from=36u to=41u
+meas tran n_min min v(xhigh.n) from=36u to=41u
+meas tran xa_max max v(xhigh.xa) from=36u to=41u
+meas tran xa_min min v(xhigh.xa) from=36u to=41u
+meas tran xb_max max v(xhigh.xb) from=36u to=41u
+meas tran xb_min min v(xhigh.xb) from=36u to=41u
+print high_pp_mv low_pp_mv ref_n_offset_mv
+.endc
+.end

@@ -10,6 +10,7 @@ A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2
 | `make test` | runs our own tests and then `make` |
 | `make headroom` | prints VDS - VDSAT of every conveyor device at the extreme corners |
 | `make attempts` | applies each recorded attempt to stabilise the specified block to a copy of the tree and runs its ringdown bench |
+| `make wake-attempts` | the same for the recorded attempts against the gyrator's limit cycle with 10 pF at X, with its wake bench |
 | `make draw SEED=N` | draws random accepted primitive sizes and runs drc, lvs and pex on them, a score only |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make test`.
