@@ -40,7 +40,7 @@ draw: layout
 # Recorded attempts, each a patch applied to a copy of the tree with one
 # bench at every corner on the schematic: a study, not part of the
 # sign-off. attempts holds the three to stabilise the specified block, with
-# its ringdown bench; wake-attempts the three against the gyrator's limit
+# its ringdown bench; wake-attempts the four against the gyrator's limit
 # cycle with 10 pF at X, with the wake bench. A corner whose transient does
 # not converge is printed as not measured.
 

@@ -43,6 +43,7 @@ The buffer
 ~~~~~~~~~~
 
 The first stage compares Y with VREF and X with VREF in two NMOS pairs, each with its own tail, whose drains meet in NMOS cascodes and a low-voltage cascode PMOS mirror.
+So in the follower each pair carries the whole swing of X rather than the error, and the buffer's gain falls once X moves more than about 0.1 V from VREF, which lets the gyrator keep a limit cycle with 10 pF at X (doc/inductor.rst).
 The output stage is a PMOS common-source device with a PMOS cascode, driving X against a cascoded NMOS sink.
 In a trial deck that is not kept, the buffer without these cascodes had a loop gain of 29 dB into 20 kOhm and an alpha 16% high, because the sink's own output conductance took signal current from X that the replica copied.
 

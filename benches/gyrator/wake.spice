@@ -1,9 +1,10 @@
-Wake-up of the gyrator with 10 pF at X precharged to each rail, 40 us
+Wake-up of the gyrator with 10 pF at X precharged to each rail, and with X open, 40 us
 
 * A study bench that no row reads: the two cases of the enable bench that
-* end in a limit cycle, alone and over a shorter window, for the recorded
-* attempts in analysis/wake/. The precharge is the enable bench's. A case
-* that returns ends with the pin's peak-to-peak below a millivolt.
+* end in a limit cycle, and its X-open case, alone and over a shorter
+* window, for the recorded attempts in analysis/wake/. The precharge is the
+* enable bench's. A case that returns ends with the pin's peak-to-peak below
+* a millivolt.
 
 .param vref = 0.6
 
@@ -24,6 +25,8 @@ vdd_low vdd_low 0 {vdd}
 xlow x_low vref en vdd_low 0 inductor
 c_low x_low vref 10p
 b_low x_low 0 i = 0.01 * v(low) / {vdd} * v(x_low)
+vdd_open vdd_open 0 {vdd}
+xopen x_open vref en vdd_open 0 inductor
 
 * as in the enable bench
 .option method=gear chgtol=1e-16
@@ -40,6 +43,9 @@ meas tran low_max max v(x_low) from=36u to=41u
 meas tran low_min min v(x_low) from=36u to=41u
 let high_pp_mv = 1e3 * (high_max - high_min)
 let low_pp_mv = 1e3 * (low_max - low_min)
+meas tran open_max max v(x_open) from=36u to=41u
+meas tran open_min min v(x_open) from=36u to=41u
+let open_pp_mv = 1e3 * (open_max - open_min)
 let ref_n_offset_mv = 1e3 * (ref_n - vref_level)
 
 * ranges of N and of each buffer's X in the high case
@@ -49,6 +55,6 @@ meas tran xa_max max v(xhigh.xa) from=36u to=41u
 meas tran xa_min min v(xhigh.xa) from=36u to=41u
 meas tran xb_max max v(xhigh.xb) from=36u to=41u
 meas tran xb_min min v(xhigh.xb) from=36u to=41u
-print high_pp_mv low_pp_mv ref_n_offset_mv
+print high_pp_mv low_pp_mv open_pp_mv ref_n_offset_mv
 .endc
 .end
