@@ -100,3 +100,11 @@ def printed_ratio(result):
     found = re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)
     assert sorted(name for name, _ in found) == ["lp_over_model", "model_lp_uh"], result.stdout
     return {name: float(value) for name, value in found}
+
+
+def fails_naming(result, word):
+    """A post script that refused its input, naming word, without a traceback or a figure."""
+    assert result.returncode != 0, result.stdout
+    assert word in result.stderr, result.stderr
+    assert "Traceback" not in result.stderr
+    assert "lp_over_model" not in result.stdout

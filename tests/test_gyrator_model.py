@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "analysis" / "model.tcl"
 sys.path.insert(0, str(ROOT / "tests"))
 
-from benchrun import printed_ratio, run_post, write_run_log  # noqa: E402
+from benchrun import fails_naming, printed_ratio, run_post, write_run_log  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "gyrator_model.py"
 sys.path.insert(0, str(ROOT / "analysis"))
@@ -127,13 +127,6 @@ def run(folder, environment=None, python=sys.executable, argument=True):
 
 def printed(result):
     return printed_ratio(result)
-
-
-def fails_naming(result, word):
-    assert result.returncode != 0, result.stdout
-    assert word in result.stderr, result.stderr
-    assert "Traceback" not in result.stderr
-    assert "lp_over_model" not in result.stdout
 
 
 # Hand checks
