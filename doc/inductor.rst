@@ -111,7 +111,7 @@ The enable bench returns in five of its seven cases at every corner: X open, X o
 The bias settles in 0.055 to 0.062 us.
 The two cases with 10 pF precharged to a rail return only at ff_hot_rcmin, and at the other 12 corners end in the limit cycle below, so settle reads the whole window there and idd_on is read during the oscillation.
 The enable deck runs with a charge tolerance 100 times below ngspice's default, without which its transient stopped with "timestep too small" soon after EN rose at 8 corners, and over a 200 us window, ten times the slowest 1 nF decay time of the decay bench with room for the slew.
-With both, the enable bench took 13.5 minutes over the 13 corners on 8 cores.
+In ``signoff run signoff/inductor.toml`` on 8 cores, beside a run of the specified block's, its 13 corners took 17 minutes.
 
 ring_lf is the last over the first amplitude of the 1 nF case within 200 us.
 The ringdown bench's 10 fC kick puts only 10 uV on 1 nF, about the deck's voltage tolerance, so at ff_hot_rcmax ring_lf compares what the solver leaves rather than a ring, while the decay bench's 1 pC kick shows the ring decaying at 0.092 per us at that corner.
