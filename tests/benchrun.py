@@ -13,14 +13,21 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
+def tt_log(config, bench, schematic=False, out=None):
+    """run.log of one bench run at tt without mismatch, into out or signoff's own folder."""
+    command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0"]
+    command += ["--schematic"] if schematic else []
+    command += ["--out", str(out)] if out else []
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = Path(out) if out else ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}"
+    return (folder / "spec" / bench / "tt" / "run.log").read_text()
+
+
 def tt_figures(config, bench, pattern):
     """Figures of one bench run at tt without mismatch, keyed by the pattern's group."""
-    result = subprocess.run(
-        ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0"],
-        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    log = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / "tt" / "run.log"
-    return {name: float(value) for name, value in re.findall(pattern, log.read_text(), re.M)}
+    return {name: float(value) for name, value in re.findall(pattern, tt_log(config, bench), re.M)}
 
 
 def built_netlist(cell):
@@ -36,12 +43,7 @@ def built_netlist(cell):
 @functools.lru_cache(maxsize=None)
 def schematic_log(config, bench):
     """run.log of one bench at tt on the schematics, run once per test session in a folder of its own."""
-    folder = Path(tempfile.mkdtemp(prefix=f"{bench}_tt_"))
-    result = subprocess.run(
-        ["signoff", "sim", config, bench, "--schematic", "--corner", "tt", "--samples", "0", "--out", str(folder)],
-        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return (folder / "spec" / bench / "tt" / "run.log").read_text()
+    return tt_log(config, bench, schematic=True, out=tempfile.mkdtemp(prefix=f"{bench}_tt_"))
 
 
 def ngspice(deck, folder, kit=False):

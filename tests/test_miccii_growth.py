@@ -17,7 +17,6 @@ import stability  # noqa: E402
 from benchrun import KIT, built_netlist, figures, schematic_log  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-NETLIST = ROOT / "build" / "xschem" / "miccii_inductor.spice"
 CONFIG = "signoff/miccii_inductor.toml"
 
 FACTOR = 2
@@ -36,10 +35,10 @@ def agrees(transient, model, factor=FACTOR):
 
 # Runs
 
-def deck_output(case, folder):
+def deck_output(case, netlist, folder):
     """Standard output of a deck under tests/cases, with the block's netlist and the kit's models."""
     folder.mkdir()
-    (folder / "deck.spice").write_text((CASES / case).read_text().format(netlist=NETLIST))
+    (folder / "deck.spice").write_text((CASES / case).read_text().format(netlist=netlist))
     (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text())
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"), timeout=600)
@@ -56,8 +55,8 @@ def netlist():
 def runs(netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("miccii_growth")
     with ThreadPoolExecutor(max_workers=3) as pool:
-        growth = pool.submit(deck_output, "miccii_growth.spice", folder / "growth")
-        capacitance = pool.submit(deck_output, "miccii_growth_cz.spice", folder / "cz")
+        growth = pool.submit(deck_output, "miccii_growth.spice", netlist, folder / "growth")
+        capacitance = pool.submit(deck_output, "miccii_growth_cz.spice", netlist, folder / "cz")
         conveyor = pool.submit(schematic_log, CONFIG, "conveyor")
         return {
             "growth": figures(growth.result(), GROWTH),
