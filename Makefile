@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout draw attempts wake-attempts check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
+.PHONY: all layout benches draw attempts wake-attempts check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
 
 all: signoff
 
@@ -26,6 +26,13 @@ build/samples.done: lib/*.tcl lib/extblock.py $(LAYOUT_SCRIPTS)
 	done
 	for gds in build/gds/*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
 	touch $@
+
+# Enable benches, written from the tables in tools/enable_bench.py
+
+benches: benches/gyrator/enable.spice benches/miccii/enable.spice
+
+benches/gyrator/enable.spice benches/miccii/enable.spice &: tools/enable_bench.py
+	$(PYTHON_EXE) tools/enable_bench.py -o benches
 
 # Random draw of accepted sizes, judged in drc, lvs and pex: a score, not
 # part of the sign-off. SEED picks the draw.

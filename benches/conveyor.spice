@@ -128,7 +128,7 @@ vz_boff z_boff 0 {vref}
 * follower buffer loop, broken at the feedback input
 vdd_follower vdd_follower 0 {vdd}
 vyl_follower yl_follower 0 {vref}
-xbias_follower en enb_follower nb_follower gref_follower pb_follower ncas_follower pcas_follower ncas1_follower pcas1_follower vdd_follower 0 bias
+xbias_follower en enb_follower nb_follower gref_follower pb_follower ncas_follower pcas_follower ncas1_follower pcas1_follower ncasr_follower pcasr_follower rdy_follower rdyb_follower vdd_follower 0 bias
 xbuf_follower vref yl_follower fb_follower xl_follower a_follower vref nb_follower gref_follower ncas_follower ncas1_follower pcas1_follower pcas_follower qp_follower qn_follower en enb_follower vdd_follower 0 buffer
 XRl_followera xl_follower xml_follower 0 rppd w=1u l=38.65u b=0
 XRl_followerb xml_follower vref 0 rppd w=1u l=38.65u b=0
@@ -140,7 +140,7 @@ vinj_follower inj_follower 0 dc 0 ac 1
 * behind the 100 Ohm pin resistor (design review finding 13)
 vdd_tank vdd_tank 0 {vdd}
 vyl_tank yl_tank 0 {vref}
-xbias_tank en enb_tank nb_tank gref_tank pb_tank ncas_tank pcas_tank ncas1_tank pcas1_tank vdd_tank 0 bias
+xbias_tank en enb_tank nb_tank gref_tank pb_tank ncas_tank pcas_tank ncas1_tank pcas1_tank ncasr_tank pcasr_tank rdy_tank rdyb_tank vdd_tank 0 bias
 xbuf_tank yl_tank vref fb_tank xl_tank a_tank vref nb_tank gref_tank ncas_tank ncas1_tank pcas1_tank pcas_tank qp_tank qn_tank en enb_tank vdd_tank 0 buffer
 XRl_tanka xl_tank xml_tank 0 rppd w=1u l=38.65u b=0
 XRl_tankb xml_tank vref 0 rppd w=1u l=38.65u b=0

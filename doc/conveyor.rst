@@ -16,13 +16,15 @@ The schematics are written as cell descriptions in ``xschem/source/*.cir``, from
 cell                contents
 ==================  =======================================================================
 bias                enable inverter, the (VDD - VGS)/Rb reference, a constant-gm reference
-                    for the input pairs, PMOS and cascode bias lines
+                    for the input pairs with its start-up, PMOS and cascode bias lines, and
+                    the ready lines that release the gyrator's loop once the bias is up
 buffer              two NMOS pairs with a telescopic cascode and PMOS load, class-A PMOS
                     output with a cascoded NMOS sink, Miller capacitor with a nulling
                     resistor, and the sink's bias chain
 copy_minus          PMOS replica into a cascoded NMOS mirror that pulls the copy from Z,
                     and a cascoded PMOS source that puts back the sink current
-copy_plus           PMOS replica that pushes the copy into Z, and a cascoded NMOS sink
+copy_plus           PMOS replica that pushes the copy into Z, and a cascoded NMOS sink,
+                    steered into VREF until the ready line rises
 copy_miccii         as copy_minus with a 5:11 NMOS mirror and a PMOS source of 2.2 Ib
 conveyor_minus      bias, follower buffer, copy_minus: gyrator conveyor A, into N
 conveyor_plus       bias, follower buffer, copy_plus: gyrator conveyor B, back into X
@@ -73,6 +75,35 @@ With EN low the PMOS switch above Rb opens, so no reference current flows, and s
 X and Z are then at high impedance.
 The gyrator's N and the plate of C are held at VREF by switches in the gyrator block (design review G1).
 
+Start-up and start order
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The constant-gm loop has a second state in which it carries no current.
+M26, a 0.5/4 PMOS from the PMOS line, lifts it out of that state, but slowly: at ss -40 C wcs the tails carried under 1% of their current for the first 0.4 us after EN and settled only 0.84 to 0.97 us after it (design review L1).
+So the loop has a start-up of its own.
+M29 sources about 0.25 uA from the PMOS line into node s against M30, a replica of the loop's diode at a quarter of its size.
+While the loop carries less than about a seventh of its current, s rises and M32 pulls the loop's PMOS gate down, which drives the PMOS mirror's current into the diode.
+Once the loop is up, M30 holds s within 20 mV of VSS and M32 is off.
+With EN low, M31 holds s at VSS while the PMOS line sits at VDD and the loop's diode at VSS, so the start-up carries no current, and with EN high it carries M29's 0.25 uA.
+M26 stays as a second way out of the zero state.
+
+A ready detector tells the gyrator when the bias is up.
+M33 sources about 0.25 uA into node r against a stack of three NMOS devices: M34, a replica of a tail, M35 on the NMOS cascode line, and M36, mirrored from a branch (M37 to M39) that carries current only once the PMOS line and the PMOS cascode line are up.
+So r falls only when the tails and both cascode lines are up.
+A current-starved inverter (M41 to M43) then charges C3, 3.5 um square, for about 0.1 us while the buffers settle, and two inverters drive the ready lines rdy and rdyb.
+With EN low, M40 holds r at VDD, so rdy falls as soon as EN does.
+
+The ready lines set the start order of the gyrator.
+The hold on N opens only when rdy rises, and until then conveyor B's copy is steered into VREF by two transmission gates in copy_plus (M5 to M8), so neither X nor N sees a copy current while the bias comes up.
+A's copy, constant source included, flows into the held N meanwhile.
+We first gated only the constant parts of both copies by switching their gate lines, but at release B's sink, on the stiff NMOS line, came up well before its replica, whose PMOS cascode line is weak, and in a probe deck at tt, not kept, the open pin fell to 0.25 V.
+Steering the whole copy releases its two halves together.
+The specified block's copy is not steered: its loop has a real right-half-plane pole whatever its start (doc/stability.rst), and the ready lines of its bias are left unconnected.
+
+The cascode lines carry twice (NMOS) and three times (PMOS) the current they carried at first, as repeated fingers of the former devices so that their voltages stay the same.
+At the former current, with 10 pF at X started at VREF, the tank's ring moved the PMOS cascode line's diode current out of its 1% band for 6.7 us after EN at ff_hot_rcmin, and the NMOS line's for 2.6 us, in probe decks that are not kept.
+The ring reaches the lines through the gate capacitance of the large cascodes, whose sources move with the output current.
+
 Devices
 -------
 
@@ -116,10 +147,30 @@ In a trial that is not kept, an 8 um single finger carried 8% less current per w
      - nmos, pmos
      - 2/1, 4/1
      - PMOS bias line
-   * - bias M9 to M21
+   * - bias M9, M10
+     - pmos, nmos
+     - 2/1 and 1/8, two fingers each
+     - NMOS cascode line, 3.3 uA
+   * - bias M12, M13
+     - nmos, pmos
+     - 1.5/1 and 1.8/4, three fingers each
+     - PMOS cascode line, 3.8 uA
+   * - bias M15 to M21
      - both
-     - 0.5 to 1.5 wide, 1 to 8 long
-     - cascode bias lines at a quarter of the reference current
+     - 0.5 to 1.5 wide, 1 to 4 long
+     - first-stage cascode lines at a quarter of the reference current
+   * - bias M29 to M32
+     - both
+     - 0.5/4, 2/2, 0.5/0.13, 0.5/1
+     - constant-gm start-up
+   * - bias M33 to M39
+     - both
+     - 0.5/4, 2/2, 2/2, 2/1, 0.5/4, 0.5/1, 0.5/1
+     - ready detector: threshold, tail replica, cascode-line checks
+   * - bias M40 to M47, C3
+     - both, cap_cmim
+     - 0.5 to 1 wide, 0.13 to 4 long; 3.5 by 3.5
+     - ready delay and the rdy and rdyb inverters
    * - buffer M1 to M4
      - nmos
      - 8/1
@@ -176,6 +227,10 @@ In a trial that is not kept, an 8 um single finger carried 8% less current per w
      - nmos
      - 4.36/1, 4.36/2
      - constant sink and cascode
+   * - copy_plus M5 to M8
+     - both
+     - 1/0.13 to Z, 0.5/0.13 to VREF
+     - steering of the copy, to VREF until rdy rises
    * - copy_miccii M1, M2
      - pmos
      - 8/0.5, 8/1, 5 fingers

@@ -142,7 +142,7 @@ Each row gives the case in our words, the fix we made, and what covers it.
    * - G2
      - With 10 pF or 1 nF at X and X precharged to a rail, a correct block has not returned within a 5 us burst, and a supply current read during recovery fails idd_on.
      - serious
-     - The return is judged after at least ten decay times of the load, settle is read on the bias reference current, and idd_on after X has returned.
+     - The return is judged after at least ten decay times of the load, settle is read on every bias branch current in the cases that start at the operating point (L1), and idd_on after X has returned.
      - The enable benches, over 400 us for the specified block and 200 us for the gyrator, whose slowest 1 nF decay time is 11 us by its decay bench.
        The bursts benches, not built yet.
    * - G3
@@ -179,3 +179,72 @@ Each row gives the case in our words, the fix we made, and what covers it.
      - The zin bench prints the smallest Re(Yin) from 5 to 500 MHz and where it turns negative, and the datasheet states the pin's high-frequency limit.
      - Stretch row hf_re_yin of the gyrator's zin bench at 13 corners.
        The datasheet, not built yet.
+
+Third round: large signals, layout and budgets
+----------------------------------------------
+
+The third round covered large signals in the gyrator, the block layout and the CI time.
+Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - When EN rises, the constant-gm reference that feeds every tail carries under 1% of its current for about 0.4 us, and at ss -40 C wcs the tails, sinks and cascode lines settle 0.84 to 0.97 us after EN, while settle, read on Rb alone, reports 0.06 us.
+       The hold on N is already released, so A's copy drives N to 1.199 V and B's sink pulls an open pin to 0.078 V, and 10 pF at X left at VREF still ends in the limit cycle.
+     - serious
+     - The constant-gm loop has a start-up, and a ready detector releases the hold on N and B's copy only once a tail replica and both cascode lines are up (doc/conveyor.rst, Start-up and start order).
+       settle is the last time any bias branch current leaves its 1% band.
+     - The enable benches, written by tools/enable_bench.py, read settle on every bias branch in every case and print each case's slowest branch (doc/inductor.rst, Start-up).
+       Their measurement is tested on waveforms with known answers in tests/test_enable_settle.py.
+       Both benches have a case with 10 pF at X left at VREF.
+       The fault startup_removed of signoff/inductor.toml removes the start-up and must fail settle.
+   * - L2
+     - tools/check_rings.py passes an NMOS whose own ring was deleted when an outer ring of the block encloses it, so guard_ring_removed planted in a block with rings of its own would be caught by nothing.
+     - serious
+     - Each device is tied to its primitive's own ring: the nearest enclosing ring of the right type must lie within the gap that the primitive draws.
+     - A nested case of the ring check and the block's guard_ring_removed fault, not built yet.
+   * - L3
+     - On the schematic at one corner the gyrator's enable bench takes 47 CPU-s, and after extraction the two blocks need about 107 CPU-minutes before the overload cases, the acceptance benches and the fault reruns, against the 100 that keep a 2-core machine within 60 minutes.
+       A corner still in the limit cycle would take 6 minutes on the schematic.
+     - serious
+     - Each bench gets a CPU budget from its time per corner and the extraction factor, the enable cases become the first burst of the bursts deck, every 1 nF window is ten decay times of the slowest corner, and the conveyor bench runs in one configuration.
+     - Each closing note gives every bench's CPU time per corner.
+       The budgets per bench, the bursts deck and the shorter 1 nF window, not built yet.
+   * - L4
+     - A conductance of 0.1, 0.2 and 0.5 uS from N to VREF takes the phase at ff_hot_rcmin from 65.9 to 62.2, 58.8 and 49.8 deg, so no clamp at N can meet the phase row.
+     - serious
+     - No clamp at N; the start order of L1 answers G1.
+       The hold switch on N is off in operation.
+     - Zin row phase at ff_hot_rcmin, on the schematic.
+   * - L5
+     - A current pulse cannot put X at a rail at every corner: -30 uA reaches only 0.155 V at ff_hot_rcmin.
+     - moderate
+     - The overload cases drive X through a switched 100 Ohm to each rail, hold it until X is within 50 mV of the rail, and release it.
+     - Ringdown overload cases, not built yet.
+   * - L6
+     - The follower's class-A sink into R1 puts a floor of 0.37 to 0.40 V on X, below which the error saturates any first stage.
+     - moderate
+     - Class-AB drive within the supply row, or a clamp on the first-stage output.
+     - The conveyor bench's output range and the enable and overload cases with X at 0 V, not built yet.
+   * - B1
+     - The gyrator's parts drawn with the primitives sum to 12,478 um2 and pack into 14,394 um2 before routing, which leaves about 600 um2 against the 15,000 um2 row.
+     - serious
+     - Shared ring edges, the bias and nulling resistors in the block's resistor array, a 2 pF array with a ring sized for one capacitor, and a placement-only top cell measured before routing.
+     - inductor.area_um2 on a placed top cell, not built yet.
+   * - B2
+     - At ff_hot_rcmin the phase row allows 244 Ohm of series loss at 100 kHz and 187 Ohm is used, and single via cuts with 150 um of narrow Metal4 would take the row to about 58 deg.
+     - serious
+     - The path from the x pin to A's Y tap is budgeted at 20 Ohm extracted, with the pin resistor at the pin, multi-cut vias and wide metal.
+     - Phase row after extraction and the extracted pin-path resistance in doc/layout.rst, not built yet.
+   * - B3
+     - 25 fF on every inner node of the buffers and copies takes the passive row to 90.17 deg at ff_hot_rcmin.
+     - moderate
+     - Wiring on the first-stage outputs and the copies' inner nodes is budgeted at 10 fF each.
+     - Passive row after extraction, not built yet.

@@ -63,3 +63,18 @@ def test_netlist_missing_a_drawn_device_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(headroom, "NETLISTS", tmp_path)
     with pytest.raises(headroom.HeadroomError, match="lacks .*buffer M15"):
         headroom.form_devices("conveyor_minus")
+
+
+# Start-up logic left out only in the bias cell
+
+def test_start_up_nets_left_out_only_in_the_bias_cell():
+    cells = {
+        "top": (["vdd", "vss"], [["X1", "a", "b", "bias"], ["X2", "a", "b", "copy_minus"]]),
+        "bias": (["vdd", "vss"], [["XM33", "r", "pb", "vdd", "vdd", "sg13_lv_pmos", "w=0.5u"],
+                                  ["XM4", "nb", "nb", "vss", "vss", "sg13_lv_nmos", "w=2u"]]),
+        "copy_minus": (["vdd", "vss"], [["XM3", "r", "ncas", "dn", "vss", "sg13_lv_nmos", "w=12u"],
+                                        ["XM5", "z", "rdy", "zc", "vss", "sg13_lv_nmos", "w=1u"]]),
+    }
+    found, left_out = headroom.devices(cells, "top")
+    assert [device.label for device in found] == ["bias M4", "copy_minus M3"]
+    assert [device.label for device in left_out] == ["bias M33", "copy_minus M5"]

@@ -30,7 +30,12 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 # Devices whose gate is on these nets are the enable inverter and switches:
 # off, or on as a switch with no saturation to keep.
-ENABLE_NETS = {"en", "enb"}
+ENABLE_NETS = {"en", "enb", "rdy", "rdyb"}
+
+# Nodes of the bias cell's start-up and ready detector. A bias device with
+# its gate or drain here is logic or a detector held in triode, with no
+# saturation to keep either.
+START_NETS = {"s", "r", "rs", "rm", "pd", "pds", "ds", "rd", "rdy", "rdyb"}
 
 # PSP names the saturation voltage vdss; its vsat is already vds - vdss.
 SATURATION = ("vds", "vdss")
@@ -90,7 +95,8 @@ def devices(cells, cell, path=""):
             left_out += below_left_out
         elif model in MOS_MODELS:
             device = Device(cell, fields[0][1:].upper(), model, instance)
-            (left_out if nodes[1] in ENABLE_NETS else found).append(device)
+            logic = nodes[1] in ENABLE_NETS or (cell == "bias" and {nodes[0], nodes[1]} & START_NETS)
+            (left_out if logic else found).append(device)
     return found, left_out
 
 
@@ -233,7 +239,7 @@ def main():
         print(table(form, found, margins))
         print()
         print(smallest_margin(found, margins))
-        print(f"left out, gate on en or enb: {', '.join(device.label for device in left_out)}")
+        print(f"left out, enable switches and start-up logic: {', '.join(device.label for device in left_out)}")
         print()
     return 0
 

@@ -28,7 +28,7 @@ xrcopy2 m_copy vref 0 rppd w=1u l=38.65u b=0
 vz_copy z_copy 0 dc 0.6 ac 1
 
 * buffer loop broken at the feedback input, bias and buffer alone
-xbias en enb nb gref pb ncas pcas ncas1 pcas1 vdd 0 bias
+xbias en enb nb gref pb ncas pcas ncas1 pcas1 ncasr pcasr rdy rdyb vdd 0 bias
 xbuffer vref vref fb x_loop a vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd 0 buffer
 xrloop1 x_loop m_loop 0 rppd w=1u l=38.65u b=0
 xrloop2 m_loop vref 0 rppd w=1u l=38.65u b=0

@@ -9,6 +9,7 @@ A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2
 | `make` | builds every layout, netlist and view from source and signs off every block |
 | `make test` | runs our own tests and then `make` |
 | `make headroom` | prints VDS - VDSAT of every conveyor device at the extreme corners |
+| `make benches` | writes both enable benches from the case and branch tables in tools/enable_bench.py |
 | `make attempts` | applies each recorded attempt to stabilise the specified block to a copy of the tree and runs its ringdown bench |
 | `make wake-attempts` | the same for the recorded attempts against the gyrator's limit cycle with 10 pF at X, with its wake bench |
 | `make draw SEED=N` | draws random accepted primitive sizes and runs drc, lvs and pex on them, a score only |
@@ -30,7 +31,7 @@ The build needs Magic 8.3, ngspice, xschem 3.4, KLayout with its Python module (
 | xschem/ | schematics and symbols, written by tools/schematic.py from the cell descriptions in xschem/source/ |
 | benches/ | ngspice decks for sign-off and their post script |
 | analysis/ | the hand analysis, the stability study and the Tcl model |
-| tools/ | our own layout checks and the schematic writer |
+| tools/ | our own layout checks, the schematic writer, the enable bench writer and the settle tables |
 | signoff/ | configurations, the copied limits and the pending list |
 | doc/ | the primitives, the conveyor, the analysis, the stability study and the design review table |
 | tests/ | own tests, with cases/ for inputs we write and fixtures/ for files taken from elsewhere |
