@@ -24,7 +24,7 @@ buffer              two NMOS pairs with a telescopic cascode and PMOS load, clas
 copy_minus          PMOS replica into a cascoded NMOS mirror that pulls the copy from Z,
                     and a cascoded PMOS source that puts back the sink current
 copy_plus           PMOS replica that pushes the copy into Z, and a cascoded NMOS sink,
-                    steered into VREF until the ready line rises
+                    its cascodes on lines that stay off until the ready line rises
 copy_miccii         as copy_minus with a 5:11 NMOS mirror and a PMOS source of 2.2 Ib
 conveyor_minus      bias, follower buffer, copy_minus: gyrator conveyor A, into N
 conveyor_plus       bias, follower buffer, copy_plus: gyrator conveyor B, back into X
@@ -82,7 +82,7 @@ The constant-gm loop has a second state in which it carries no current.
 M26, a 0.5/4 PMOS from the PMOS line, lifts it out of that state, but slowly: at ss -40 C wcs the tails carried under 1% of their current for the first 0.4 us after EN and settled only 0.84 to 0.97 us after it (design review L1).
 So the loop has a start-up of its own.
 M29 sources about 0.25 uA from the PMOS line into node s against M30, a replica of the loop's diode at a quarter of its size.
-While the loop carries less than about a seventh of its current, s rises and M32 pulls the loop's PMOS gate down, which drives the PMOS mirror's current into the diode.
+While the loop carries less than about a fifth of its current, s rises and M32 pulls the loop's PMOS gate down, which drives the PMOS mirror's current into the diode.
 Once the loop is up, M30 holds s within 20 mV of VSS and M32 is off.
 With EN low, M31 holds s at VSS while the PMOS line sits at VDD and the loop's diode at VSS, so the start-up carries no current, and with EN high it carries M29's 0.25 uA.
 M26 stays as a second way out of the zero state.
@@ -94,11 +94,19 @@ A current-starved inverter (M41 to M43) then charges C3, 3.5 um square, for abou
 With EN low, M40 holds r at VDD, so rdy falls as soon as EN does.
 
 The ready lines set the start order of the gyrator.
-The hold on N opens only when rdy rises, and until then conveyor B's copy is steered into VREF by two transmission gates in copy_plus (M5 to M8), so neither X nor N sees a copy current while the bias comes up.
+The hold on N opens only when rdy rises.
+Conveyor B's copy, the one that drives X, has both its cascodes on lines of their own, ncasr and pcasr, each a branch of the bias (M48 to M55) with a switch in series that closes on rdy and a switch that parks the line at its rail before that.
+So neither half of B's copy reaches X until the bias is up, and then both come on together as their lines charge.
 A's copy, constant source included, flows into the held N meanwhile.
-We first gated only the constant parts of both copies by switching their gate lines, but at release B's sink, on the stiff NMOS line, came up well before its replica, whose PMOS cascode line is weak, and in a probe deck at tt, not kept, the open pin fell to 0.25 V.
-Steering the whole copy releases its two halves together.
-The specified block's copy is not steered: its loop has a real right-half-plane pole whatever its start (doc/stability.rst), and the ready lines of its bias are left unconnected.
+
+We tried three other ways of holding B's copy in probe decks that are not kept, each at 13 corners with X open, N pulled to either rail and 10 pF at X left at VREF.
+Switching the gate lines of the copies' constant parts released B's sink well before its replica, and the open pin fell to 0.25 V at tt.
+Steering B's whole copy into VREF through a transmission gate at its output put the gate's resistance in series with the copy, which at ss -40 C, where neither device of the gate is well on, moved B's alpha by 1% and its high-frequency response.
+Transmission gates from the shared lines to B's sink and cascode, with parking switches, settled within 0.37 us, but with rdy half way the gate and its parking switch both conduct and pull the shared line.
+While the detector also watched the shared PMOS cascode line this gave the operating point a second solution with rdy low, which ngspice found in the zin bench at tt with B's copy off, and without that check ngspice still reached the operating point at ss_cold_rcmin only through its transient fallback.
+The lines of B's own carry no current from the shared lines, so no such loop remains.
+
+The specified block's copy is not held: its loop has a real right-half-plane pole whatever its start (doc/stability.rst), and the ready lines of its bias are left unconnected.
 
 The cascode lines carry twice (NMOS) and three times (PMOS) the current they carried at first, as repeated fingers of the former devices so that their voltages stay the same.
 At the former current, with 10 pF at X started at VREF, the tank's ring moved the PMOS cascode line's diode current out of its 1% band for 6.7 us after EN at ff_hot_rcmin, and the NMOS line's for 2.6 us, in probe decks that are not kept.
@@ -171,6 +179,14 @@ In a trial that is not kept, an 8 um single finger carried 8% less current per w
      - both, cap_cmim
      - 0.5 to 1 wide, 0.13 to 4 long; 3.5 by 3.5
      - ready delay and the rdy and rdyb inverters
+   * - bias M48 to M51
+     - both
+     - 3/1 and 1.5/8, three fingers each; 1/0.13, 0.5/0.13
+     - B's NMOS cascode line ncasr, its switch and park
+   * - bias M52 to M55
+     - both
+     - 1.5/1 and 1.8/4, three fingers each; 1/0.13, 0.5/0.13
+     - B's PMOS cascode line pcasr, its switch and park
    * - buffer M1 to M4
      - nmos
      - 8/1
@@ -227,10 +243,6 @@ In a trial that is not kept, an 8 um single finger carried 8% less current per w
      - nmos
      - 4.36/1, 4.36/2
      - constant sink and cascode
-   * - copy_plus M5 to M8
-     - both
-     - 1/0.13 to Z, 0.5/0.13 to VREF
-     - steering of the copy, to VREF until rdy rises
    * - copy_miccii M1, M2
      - pmos
      - 8/0.5, 8/1, 5 fingers
@@ -280,7 +292,7 @@ Headroom
 
 ``python3 tools/headroom.py`` (``make headroom``) solves each form at the four corners with Y at 0.6 V, X into 20 kOhm of rppd and Z held at each end of its swing, 0.45 V and 0.75 V.
 It prints VDS - VDSAT of every device in mV, taking the PSP model's vdss as VDSAT and magnitudes for PMOS, and marks the smallest of each column.
-The enable switches and the inverter are left out, and so is the PMOS above Rb, which works in triode by design.
+The enable switches and the inverter are left out, and so are the PMOS above Rb, which works in triode by design, and the start-up, the ready detector and its logic, which are switches or held in triode.
 The tables below are its output.
 
 Most devices work in weak or moderate inversion, where a few kT/q of VDS is enough, so a small positive margin is normal here.
@@ -306,7 +318,7 @@ bias M6              474       474       486       486       526       526      
 bias M7              305       305       428       428       224       224       334       334
 bias M9              314       314       425       425       305       305       508       508
 bias M10             245       245       342       342       183       183       255       255
-bias M12             224       224       327       327       191       191       369       369
+bias M12             224       224       327       327       190       190       369       369
 bias M13             399       399       479       479       332       332       391       391
 bias M15              84        84        74        74       145       145       234       234
 bias M16             221       221       349       349       152       152       260       260
@@ -314,24 +326,28 @@ bias M17             168       168       297       297       106       106      
 bias M19             379       379       437       437       376       376       490       490
 bias M20             342       342       443       443       275       275       358       358
 bias M22              88        88       237       237        24        24       156       156
-bias M23             382       382       449       449       445       445       564       564
+bias M23             382       382       449       449       444       444       564       564
 bias M24             310       310       422       422       226       226       320       320
-bias M25             700       700       703       703       743       743       798       798
-bias M26             702       702       691       691       735       735       768       768
+bias M25             699       699       703       703       742       742       798       798
+bias M26             702       702       691       691       734       734       768       768
+bias M48             268       268       317       317       272       272       417       417
+bias M50             245       245       341       341       182       182       255       255
+bias M52             216       216       315       315       181       181       357       357
+bias M54             398       398       479       479       332       332       391       391
 buffer M1             25        25       166       166       -35       -35        39        39
 buffer M2             24        24       164       164       -35       -35        38        38
 buffer M3             25        25       166       166       -35       -35        39        39
 buffer M4             24        24       164       164       -35       -35        38        38
-buffer M5            185       185       161       161       235       235       238       238
-buffer M6            185       185       161       161       235       235       238       238
+buffer M5            185       185       161       161       234       234       238       238
+buffer M6            185       185       161       161       234       234       238       238
 buffer M7             29        29        59        59        90        90       209       209
-buffer M8             28        28        27        27        92        92       175       175
-buffer M9            119       119       284       284        -5        -5       154       154
+buffer M8             28        28        27        27        93        93       175       175
+buffer M9            119       119       284       284        -4        -4       154       154
 buffer M10           121       121       317       317        -7        -7       189       189
-buffer M11            -8        -8        14        14        25        25        46        46
-buffer M12            -8        -8        14        14        25        25        46        46
-buffer M15            17        17         5         5        69        69        47        47
-buffer M16           161       161       298       298        77        78       257       257
+buffer M11            -8        -8        14        14        24        24        46        46
+buffer M12            -8        -8        14        14        24        24        46        46
+buffer M15            17        17         5         5        70        70        47        47
+buffer M16           161       161       298       298        77        77       257       257
 buffer M17             4         4         8         8        18        18     **7**     **7**
 buffer M18           137       137       300       300        86        86       303       303
 buffer M19           486       486       500       500       532       532       589       589
@@ -339,17 +355,17 @@ buffer M20           300       300       423       423       221       221      
 buffer M21           607       607       604       604       649       649       691       691
 buffer M22           173       173       316       316        94        94       222       222
 copy_miccii M1        19        19         6         6        73        73        48        48
-copy_miccii M2       402       402       471       471       374       374       517       517
+copy_miccii M2       402       402       471       471       373       373       517       517
 copy_miccii M3  **-122**  **-122**       109       109  **-208**  **-208**        29        29
 copy_miccii M4        45        45        53        53         7         7        47        47
 copy_miccii M5       -39       256       132       429       -85       208       138       435
 copy_miccii M6        68        80        53        60        78        97        50        57
-copy_miccii M7       -12       -16   **-19**   **-22**        34        22        17        14
-copy_miccii M8       310        11       448       149       229       -67       410       111
+copy_miccii M7       -12       -16   **-19**   **-22**        35        23        17        14
+copy_miccii M8       310        11       448       149       228       -68       410       111
 ==============  ========  ========  ========  ========  ========  ========  ========  ========
 
 smallest margin -208 mV: copy_miccii M3 at ff_hot_rcmin, Z 0.75 V
-left out, gate on en or enb: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, buffer M13, buffer M14, buffer M23, buffer M24, copy_miccii M9
+left out, enable switches and start-up logic: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, bias M29, bias M30, bias M31, bias M32, bias M33, bias M34, bias M35, bias M36, bias M37, bias M38, bias M39, bias M40, bias M41, bias M42, bias M43, bias M44, bias M45, bias M46, bias M47, bias M49, bias M51, bias M53, bias M55, buffer M13, buffer M14, buffer M23, buffer M24, copy_miccii M9
 
 **conveyor_minus**, VDS - VDSAT in mV
 
@@ -363,7 +379,7 @@ bias M6             474       474       486       486       526       526       
 bias M7             305       305       428       428       224       224       334       334
 bias M9             314       314       425       425       305       305       508       508
 bias M10            245       245       342       342       183       183       255       255
-bias M12            224       224       327       327       191       191       369       369
+bias M12            224       224       327       327       190       190       369       369
 bias M13            399       399       479       479       332       332       391       391
 bias M15             84        84        74        74       145       145       234       234
 bias M16            221       221       349       349       152       152       260       260
@@ -371,23 +387,27 @@ bias M17            168       168       297       297       106       106       
 bias M19            379       379       437       437       376       376       490       490
 bias M20            342       342       443       443       275       275       358       358
 bias M22             88        88       237       237        24        24       156       156
-bias M23            382       382       449       449       445       445       564       564
+bias M23            382       382       449       449       444       444       564       564
 bias M24            310       310       422       422       226       226       320       320
-bias M25            700       700       703       703       743       743       798       798
-bias M26            702       702       691       691       735       735       768       768
+bias M25            699       699       703       703       742       742       798       798
+bias M26            702       702       691       691       734       734       768       768
+bias M48            268       268       317       317       272       272       417       417
+bias M50            245       245       341       341       182       182       255       255
+bias M52            216       216       315       315       181       181       357       357
+bias M54            398       398       479       479       332       332       391       391
 buffer M1            25        25       166       166       -35       -35        39        39
 buffer M2            24        24       164       164       -35       -35        38        38
 buffer M3            25        25       166       166       -35       -35        39        39
 buffer M4            24        24       164       164       -35       -35        38        38
-buffer M5           185       185       161       161       235       235       238       238
-buffer M6           185       185       161       161       235       235       238       238
+buffer M5           185       185       161       161       234       234       238       238
+buffer M6           185       185       161       161       234       234       238       238
 buffer M7            29        29        59        59        90        90       209       209
-buffer M8            28        28        27        27        92        92       175       175
-buffer M9           119       119       284       284        -5        -5       154       154
+buffer M8            28        28        27        27        93        93       175       175
+buffer M9           119       119       284       284        -4        -4       154       154
 buffer M10          121       121       317       317        -7        -7       189       189
-buffer M11           -8        -8        14        14        25        25        46        46
-buffer M12           -8        -8        14        14        25        25        46        46
-buffer M15           17        17         5         5        69        69        47        47
+buffer M11           -8        -8        14        14        24        24        46        46
+buffer M12           -8        -8        14        14        24        24        46        46
+buffer M15           17        17         5         5        70        70        47        47
 buffer M16          161       161       298       298        77        77       257       257
 buffer M17            4         4         8         8        18        18         7         7
 buffer M18          137       137       300       300        86        86       303       303
@@ -399,14 +419,14 @@ copy_minus M1        19        19         6         6        73        73       
 copy_minus M2       433       433       503       503       395       395       541       541
 copy_minus M3  **-175**  **-175**        44        44  **-249**  **-249**   **-22**   **-22**
 copy_minus M4        45        45        87        87        -2        -2        74        74
-copy_minus M5       -72       221        99       396      -111       178       111       408
+copy_minus M5       -72       221        99       396      -112       178       111       408
 copy_minus M6        97       113        88        95        97       124        79        86
 copy_minus M7        -5       -10   **-13**   **-16**        41        29        23        20
 copy_minus M8       309        11       448       148       229       -67       410       111
 =============  ========  ========  ========  ========  ========  ========  ========  ========
 
 smallest margin -249 mV: copy_minus M3 at ff_hot_rcmin, Z 0.75 V
-left out, gate on en or enb: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, buffer M13, buffer M14, buffer M23, buffer M24, copy_minus M9
+left out, enable switches and start-up logic: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, bias M29, bias M30, bias M31, bias M32, bias M33, bias M34, bias M35, bias M36, bias M37, bias M38, bias M39, bias M40, bias M41, bias M42, bias M43, bias M44, bias M45, bias M46, bias M47, bias M49, bias M51, bias M53, bias M55, buffer M13, buffer M14, buffer M23, buffer M24, copy_minus M9
 
 **conveyor_plus**, VDS - VDSAT in mV
 
@@ -428,23 +448,27 @@ bias M17          168      168      297      297      106      106      217     
 bias M19          379      379      437      437      376      376      490      490
 bias M20          342      342      443      443      275      275      358      358
 bias M22           88       88      237      237       24       24      156      156
-bias M23          382      382      449      449      445      445      564      564
+bias M23          382      382      449      449      444      444      564      564
 bias M24          310      310      422      422      226      226      320      320
-bias M25          700      700      703      703      743      743      798      798
-bias M26          702      702      691      691      735      735      768      768
+bias M25          699      699      703      703      742      742      798      798
+bias M26          702      702      691      691      734      734      768      768
+bias M48          268      268      317      317      272      272      417      417
+bias M50          245      245      341      341      182      182      255      255
+bias M52          216      216      315      315      181      181      357      357
+bias M54          398      398      479      479      332      332      391      391
 buffer M1          25       25      166      166      -35      -35       39       39
-buffer M2          24       24      164      164      -34      -34       38       38
+buffer M2          24       24      164      164      -35      -35       38       38
 buffer M3          25       25      166      166      -35      -35       39       39
 buffer M4          24       24      164      164      -35      -35       38       38
-buffer M5         185      185      161      161      235      235      238      238
-buffer M6         185      185      161      161      235      235      238      238
+buffer M5         185      185      161      161      234      234      238      238
+buffer M6         185      185      161      161      234      234      238      238
 buffer M7          29       29       59       59       90       90      209      209
-buffer M8          28       28       27       27       92       92      175      175
-buffer M9         119      119      284      284       -5       -5      154      154
+buffer M8          28       28       27       27       93       93      175      175
+buffer M9         119      119      284      284       -4       -4      154      154
 buffer M10        121      121      317      317       -7       -7      189      189
-buffer M11         -8   **-8**       14       14       25       25       46       46
-buffer M12         -8       -8       14       14       25       25       46       46
-buffer M15         17       17    **5**        5       69       69       47       47
+buffer M11         -8   **-8**       14       14       24       24       46       46
+buffer M12         -8       -8       14       14       24       24       46       46
+buffer M15         17       17    **5**        5       70       70       47       47
 buffer M16        161      161      298      298       77       77      257      257
 buffer M17          4        4        8        8       18       18    **7**    **7**
 buffer M18        137      137      300      300       86       86      303      303
@@ -452,14 +476,14 @@ buffer M19        486      486      500      500      532      532      589     
 buffer M20        300      300      423      423      221      221      330      330
 buffer M21        607      607      604      604      649      649      691      691
 buffer M22        173      173      316      316       94       94      222      222
-copy_plus M1       18       14        6    **3**       71       59       48       45
-copy_plus M2      310       12      448      149      227  **-69**      407      108
-copy_plus M3       16       27       12       19       34       50       21       28
-copy_plus M4  **-16**      280      148      445  **-67**      228      150      447
+copy_plus M1       18       13        5    **3**       71       59       47       44
+copy_plus M2      311       12      449      149      227  **-69**      408      108
+copy_plus M3       16       26       11       18       33       49       20       27
+copy_plus M4  **-16**      280      149      447  **-67**      228      151      448
 ============  =======  =======  =======  =======  =======  =======  =======  =======
 
 smallest margin -69 mV: copy_plus M2 at ff_hot_rcmin, Z 0.75 V
-left out, gate on en or enb: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, buffer M13, buffer M14, buffer M23, buffer M24
+left out, enable switches and start-up logic: bias M1, bias M2, bias M3, bias M5, bias M8, bias M11, bias M14, bias M18, bias M21, bias M27, bias M28, bias M29, bias M30, bias M31, bias M32, bias M33, bias M34, bias M35, bias M36, bias M37, bias M38, bias M39, bias M40, bias M41, bias M42, bias M43, bias M44, bias M45, bias M46, bias M47, bias M49, bias M51, bias M53, bias M55, buffer M13, buffer M14, buffer M23, buffer M24
 
 Characterisation
 ----------------

@@ -11,6 +11,7 @@ C, the 2 pF array, sits from N to VREF.
 Conveyor B takes N at its Y input, forces it across R2 = 1/G to VREF, and pushes its copy back into xi.
 RL, seven 10 kOhm units in series, damps xi to VREF and tracks G.
 With EN low a transmission gate holds N, and so both plates of C, at VREF (design review G1), and the conveyors' own switches park every inner gate.
+When EN rises the hold stays closed, and B's copy stays off, until the bias's ready line says that the tails and cascode lines are up (doc/conveyor.rst, Start-up and start order), so the loop starts from its operating point.
 
 The two conveyors share one bias generator, so the block is built from the sub-cells (bias, two buffers, copy_minus, copy_plus and the two cancelling capacitors) rather than from the conveyor cells, which the benches still use to measure alpha and beta apart.
 
@@ -122,6 +123,69 @@ It is at least 1.41 uS at every corner, the least at ff_hot_rcmin, so re_yin_neg
 The planted latching case, tests/faults/conveyor_b_sign_reversed.patch, gives B the copy that pulls from X, so the loop turns positive, and it is a [[fault]] of signoff/inductor.toml that must fail ring_op on the schematic.
 A block latched this way is latched already at its DC operating point, where a kick shows no departure, so the ringdown bench holds N through 1 mS at the voltage that two secant steps find to carry no current, and releases it as the kick enters X.
 With the fault planted, ``signoff sim signoff/inductor.toml ringdown --schematic --corner tt`` in a patched copy of the tree gave a residual and op_shift of 530 mV.
+
+Start-up
+--------
+
+When EN rises the bias comes up first, and the loop is released only once a replica of the tails and both cascode lines are up (doc/conveyor.rst, Start-up and start order).
+The enable bench, benches/gyrator/enable.spice, written by tools/enable_bench.py, reads settle as the last time any bias branch current leaves its 1% band: the reference, the PMOS line, the four cascode lines, both devices of the constant-gm loop, each buffer's two tails, sink and sink chain, and the constant parts of both copies, 20 branches in all.
+It reads them in every case and prints each case's slowest branch.
+The row's figure is taken over the four cases that start at the operating point: X open, X open with N pulled to either rail while EN is low, and 10 pF at X left at VREF (design review L1).
+In the four rail cases the loop starts far from its operating point, the tails follow X's common mode and the cascode lines pick up the ring, so those cases print their time and are judged by their return at the window's end.
+tools/settle_table.py writes the tables below from a run's logs; these come from the run of ``signoff run signoff/inductor.toml`` in the clean-clone CI run of this tree.
+
+=============  ============  =============  =========  ======================
+corner         slowest (us)  branch (case)  settle_us  cases that return
+=============  ============  =============  =========  ======================
+ff_cold_rcmax  0.337         ncas (nhi)     200        all but tankhi, tanklo
+ff_cold_rcmin  0.277         ncas (nhi)     200        all but tankhi, tanklo
+ff_hot_rcmax   0.458         pcas (nhi)     200        all but tankhi, tanklo
+ff_hot_rcmin   0.439         pcas (nhi)     200        all but tankhi, tanklo
+fs_cold        0.307         ncas (nhi)     200        all but tankhi, tanklo
+fs_hot         0.334         pcas (nhi)     200        all but tankhi, tanklo
+sf_cold        0.337         ncas (nhi)     200        all but tankhi, tanklo
+sf_hot         0.345         pcas (nhi)     200        all but tankhi, tanklo
+ss_cold_rcmax  0.385         ncas (nhi)     200        all but tankhi, tanklo
+ss_cold_rcmin  0.317         ncas (nhi)     200        all but tankhi, tanklo
+ss_hot_rcmax   0.398         pcas (nhi)     200        all but tankhi, tanklo
+ss_hot_rcmin   0.495         pcas (nhi)     200        all but tankhi, tanklo
+tt             0.325         pcas (nhi)     200        all but tankhi, tanklo
+=============  ============  =============  =========  ======================
+
+In every case that starts at the operating point the slowest branch settles within 0.495 us, at ss_hot_rcmin, where the PMOS cascode line is last after N was pulled to VDD.
+The 1 nF rail cases return at every corner, but their tails and sinks leave their band until X has come back, 29 to 72 us after EN, B's tails last.
+The two 10 pF rail cases end in the limit cycle below at all 13 corners, so settle reads the whole window.
+
+The branches at the three corners whose slowest branch is slowest, each the latest of the four cases that start at the operating point, in us after EN:
+
+=============  ============  ============  ============
+branch         ss_hot_rcmin  ff_hot_rcmax  ff_hot_rcmin
+=============  ============  ============  ============
+reference      0.203         0.225         0.199
+pmos_line      0.212         0.236         0.210
+ncas           0.316         0.327         0.315
+pcas           0.495         0.458         0.439
+ncas1          0.219         0.245         0.221
+pcas1          0.310         0.301         0.255
+loop           0.140         0.148         0.146
+loop_diode     0.153         0.164         0.160
+a_tail_1       0.231         0.239         0.205
+a_tail_2       0.235         0.243         0.208
+a_sink         0.389         0.408         0.363
+a_chain_p      0.423         0.450         0.397
+a_chain_n      0.424         0.451         0.398
+b_tail_1       0.154         0.157         0.155
+b_tail_2       0.153         0.158         0.156
+b_sink         0.309         0.344         0.317
+b_chain_p      0.345         0.348         0.318
+b_chain_n      0.345         0.349         0.319
+a_copy_source  0.213         0.236         0.212
+b_copy_sink    0.204         0.225         0.199
+=============  ============  ============  ============
+
+The start order alone does not end the limit cycle in any case.
+It does end the start-up kick of design review L1: with 10 pF at X left at VREF the block now returns at every corner, where the review found the first gyrator falling into the limit cycle from that start, 395 mV peak to peak at tt and 408 mV at ss_cold_rcmax.
+With the fault tests/faults/startup_removed.patch planted, which takes out the start-up and M26, the loop can rest at zero current, and the fault is a [[fault]] of signoff/inductor.toml that must fail settle.
 
 Limit cycle with 10 pF at X
 ---------------------------

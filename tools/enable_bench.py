@@ -63,7 +63,13 @@ def bias_branches(bias, buffers, copies):
     return branches + copies
 
 
-RAIL_PRECHARGE = "precharged to {rail} through 100 Ohm while EN is low"
+# 10 pF and 1 nF at X, precharged to each rail through 100 Ohm while EN is low
+RAIL_CASES = [
+    Case(f"{name}{end}", load=load, pull=f"x {end}", quiet=False,
+         about=f"{about} at X precharged to {rail} through 100 Ohm while EN is low")
+    for name, load, about in (("tank", "10p", "10 pF"), ("lf", "1n", "1 nF"))
+    for end, rail in (("hi", "VDD"), ("lo", "VSS"))
+]
 
 GYRATOR = Block(
     name="gyrator",
@@ -87,11 +93,7 @@ has returned.""",
         Case("nhi", pull="n hi", about="X open, N pulled to VDD while EN is low, against the block's hold (G1)"),
         Case("nlo", pull="n lo", about="X open, N pulled to VSS while EN is low, against the block's hold (G1)"),
         Case("tankvref", load="10p", about="10 pF at X left at VREF (L1)"),
-        Case("tankhi", load="10p", pull="x hi", quiet=False, about="10 pF at X " + RAIL_PRECHARGE.format(rail="VDD")),
-        Case("tanklo", load="10p", pull="x lo", quiet=False, about="10 pF at X " + RAIL_PRECHARGE.format(rail="VSS")),
-        Case("lfhi", load="1n", pull="x hi", quiet=False, about="1 nF at X " + RAIL_PRECHARGE.format(rail="VDD")),
-        Case("lflo", load="1n", pull="x lo", quiet=False, about="1 nF at X " + RAIL_PRECHARGE.format(rail="VSS")),
-    ],
+    ] + RAIL_CASES,
     branches=bias_branches("x1", [("a_", "x2"), ("b_", "x4")],
                            [("a_copy_source", "x3.xm7", PMOS), ("b_copy_sink", "x5.xm3", NMOS)]),
     probes={"pin": "v(x_{case})", "x": "v(x{case}.xi)", "n": "v(x{case}.n)"},
@@ -116,11 +118,7 @@ in the last 2 us.""",
     cases=[
         Case("open", about="X open"),
         Case("tankvref", load="10p", about="10 pF at X left at VREF (L1)"),
-        Case("tankhi", load="10p", pull="x hi", quiet=False, about="10 pF at X " + RAIL_PRECHARGE.format(rail="VDD")),
-        Case("tanklo", load="10p", pull="x lo", quiet=False, about="10 pF at X " + RAIL_PRECHARGE.format(rail="VSS")),
-        Case("lfhi", load="1n", pull="x hi", quiet=False, about="1 nF at X " + RAIL_PRECHARGE.format(rail="VDD")),
-        Case("lflo", load="1n", pull="x lo", quiet=False, about="1 nF at X " + RAIL_PRECHARGE.format(rail="VSS")),
-    ],
+    ] + RAIL_CASES,
     branches=bias_branches("x1.x1", [("", "x1.x2")], [("copy_source", "x1.x3.xm7", PMOS)]),
     probes={"x": "v(x_{case})", "y": "v(x{case}.y)", "z": "v(x{case}.z)"},
     reference="0.6",

@@ -141,6 +141,8 @@ def deck(form, corner, found):
         f"vref vref 0 {VREF}",
         f"ven en 0 {VDD}",
         f"vy y 0 {VREF}",
+        # 1 pS from every node to ground, as in the block configurations
+        ".option rshunt=1e12",
     ]
     for end, z in Z_ENDS.items():
         lines += [
