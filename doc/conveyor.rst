@@ -108,6 +108,11 @@ The lines of B's own carry no current from the shared lines, so no such loop rem
 
 The specified block's copy is not held: its loop has a real right-half-plane pole whatever its start (doc/stability.rst), and the ready lines of its bias are left unconnected.
 
+The start-up and the ready logic make the operating point harder for ngspice to find.
+At ss_cold_rcmin the zin and conveyor benches, which solve many bias generators at once, failed gmin and source stepping and reached the operating point only through ngspice's transient fallback, or not at all, so both block configurations give every node 1 pS to ground (rshunt), as tools/headroom.py does.
+Even so, signoff noted that one zin run of the clean-clone run of commit b4a2cd6 converged only through the fallback.
+A bias whose operating point ngspice finds without help is still open.
+
 The cascode lines carry twice (NMOS) and three times (PMOS) the current they carried at first, as repeated fingers of the former devices so that their voltages stay the same.
 At the former current, with 10 pF at X started at VREF, the tank's ring moved the PMOS cascode line's diode current out of its 1% band for 6.7 us after EN at ff_hot_rcmin, and the NMOS line's for 2.6 us, in probe decks that are not kept.
 The ring reaches the lines through the gate capacitance of the large cascodes, whose sources move with the output current.
@@ -491,51 +496,51 @@ Characterisation
 benches/conveyor.spice measures every form at once, on instances of the conveyor cells biased as in the block.
 X drives two 10 kOhm rppd units in series to VREF with 50 fF of wiring beside them, Z is held by a source, and alpha is measured at 10 kHz.
 The stretch rows of signoff/inductor.toml (forms A and B) and signoff/miccii_inductor.toml (the MICCII-) hold the figures against the plan's budget at all 13 corners.
-The figures below are those of ``signoff run signoff/inductor.toml`` and ``signoff run signoff/miccii_inductor.toml`` run from the project root on the final conveyor design, on the schematics.
+The figures below are those of ``signoff run signoff/inductor.toml`` and ``signoff run signoff/miccii_inductor.toml`` in the clean-clone run of .ci/run on commit b4a2cd6, on the schematics.
 
 ===============================  ============  =========================  ======================  ====  ========
 row                              budget        least (corner)             greatest (corner)       unit  missed
 ===============================  ============  =========================  ======================  ====  ========
-conveyor_loop_phase_margin       60 or more    62.1 (ss_hot_rcmin)        77.4 (ff_hot_rcmax)     deg   0 of 13
-conveyor_tank_phase_margin       45 or more    9.624 (ss_cold_rcmin)      20.86 (ff_hot_rcmax)    deg   13 of 13
+conveyor_loop_phase_margin       60 or more    63.12 (ss_hot_rcmin)       78.31 (ff_hot_rcmax)    deg   0 of 13
+conveyor_tank_phase_margin       45 or more    11.26 (ss_cold_rcmin)      21.54 (ff_hot_rcmax)    deg   13 of 13
 conveyor_miccii_alpha            1.07 to 1.13  1.096 (sf_hot)             1.114 (ss_cold_rcmax)         0 of 13
 conveyor_miccii_alpha_low        1.07 to 1.13  1.094 (ss_hot_rcmin)       1.112 (ss_cold_rcmax)         0 of 13
 conveyor_miccii_alpha_high       1.07 to 1.13  1.097 (sf_hot)             1.115 (ss_cold_rcmax)         0 of 13
-conveyor_miccii_alpha_phase_1m   -1 to 1       -1.31 (ss_hot_rcmin)       0.519 (ss_cold_rcmax)   deg   4 of 13
-conveyor_miccii_alpha_phase_5m   -3 to 3       -4.859 (ff_hot_rcmin)      4.06 (ss_cold_rcmax)    deg   6 of 13
-conveyor_miccii_alpha_bandwidth  100 or more   27.05 (ss_cold_rcmax)      152.2 (ss_hot_rcmin)    MHz   7 of 13
-conveyor_miccii_beta             0.97 to 1.0   0.9893 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
-conveyor_miccii_beta_bandwidth   45 or more    37.55 (ff_hot_rcmax)       113 (ff_cold_rcmin)     MHz   2 of 13
-conveyor_miccii_gz               3 or less     0.4556 (ff_cold_rcmax)     0.6125 (ss_cold_rcmin)  uS    0 of 13
-conveyor_miccii_rx               50 or less    23.2 (ff_cold_rcmin)       237.5 (ff_hot_rcmax)    Ohm   6 of 13
-conveyor_miccii_cy               100 or less   31.92 (ss_cold_rcmin)      40.99 (ff_hot_rcmax)    fF    0 of 13
-conveyor_miccii_idd_off          1 or less     0.0003511 (ss_cold_rcmax)  1.761 (ff_hot_rcmin)    uA    3 of 13
-conveyor_miccii_idd_on           140 or less   73.21 (ss_cold_rcmax)      118.9 (ff_hot_rcmin)    uA    0 of 13
+conveyor_miccii_alpha_phase_1m   -1 to 1       -1.08 (ff_hot_rcmin)       0.6306 (ss_cold_rcmax)  deg   2 of 13
+conveyor_miccii_alpha_phase_5m   -3 to 3       -5.167 (ff_hot_rcmin)      3.517 (ss_cold_rcmax)   deg   7 of 13
+conveyor_miccii_alpha_bandwidth  100 or more   28.15 (ss_cold_rcmax)      152.1 (ff_hot_rcmin)    MHz   7 of 13
+conveyor_miccii_beta             0.97 to 1     0.9893 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
+conveyor_miccii_beta_bandwidth   45 or more    38.37 (ff_hot_rcmax)       113.8 (ff_cold_rcmin)   MHz   2 of 13
+conveyor_miccii_gz               3 or less     0.4555 (ff_cold_rcmax)     0.6124 (ss_cold_rcmin)  uS    0 of 13
+conveyor_miccii_rx               50 or less    23.2 (ff_cold_rcmin)       238.1 (ff_hot_rcmax)    Ohm   6 of 13
+conveyor_miccii_cy               100 or less   31.92 (ss_cold_rcmin)      41.06 (ff_hot_rcmax)    fF    0 of 13
+conveyor_miccii_idd_off          1 or less     0.0004391 (ss_cold_rcmax)  1.867 (ff_hot_rcmin)    uA    3 of 13
+conveyor_miccii_idd_on           140 or less   83.31 (ss_cold_rcmax)      136.7 (ff_hot_rcmin)    uA    0 of 13
 conveyor_a_alpha                 0.97 to 1.03  0.9941 (ss_hot_rcmin)      1.013 (ss_cold_rcmax)         0 of 13
 conveyor_a_alpha_low             0.97 to 1.03  0.9921 (ss_hot_rcmin)      1.012 (ss_cold_rcmax)         0 of 13
 conveyor_a_alpha_high            0.97 to 1.03  0.9952 (ss_hot_rcmin)      1.015 (ss_cold_rcmax)         0 of 13
-conveyor_a_alpha_phase_1m        -1 to 1       -0.5435 (ff_hot_rcmin)     0.548 (ss_cold_rcmax)   deg   0 of 13
-conveyor_a_alpha_phase_5m        -3 to 3       -3.012 (ff_hot_rcmin)      3.069 (ss_cold_rcmax)   deg   2 of 13
-conveyor_a_alpha_bandwidth       100 or more   29.54 (ss_cold_rcmax)      126.3 (tt)              MHz   11 of 13
-conveyor_a_beta                  0.97 to 1.0   0.9887 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
-conveyor_a_beta_bandwidth        45 or more    30.71 (ff_hot_rcmax)       91.73 (ff_cold_rcmin)   MHz   4 of 13
+conveyor_a_alpha_phase_1m        -1 to 1       -0.7487 (ff_hot_rcmin)     0.5033 (ss_cold_rcmax)  deg   0 of 13
+conveyor_a_alpha_phase_5m        -3 to 3       -3.733 (ff_hot_rcmin)      2.57 (ss_cold_rcmax)    deg   4 of 13
+conveyor_a_alpha_bandwidth       100 or more   31.48 (ss_cold_rcmax)      131.3 (tt)              MHz   11 of 13
+conveyor_a_beta                  0.97 to 1     0.9889 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
+conveyor_a_beta_bandwidth        45 or more    31.56 (ff_hot_rcmax)       94.99 (ff_cold_rcmin)   MHz   3 of 13
 conveyor_a_gz                    0.15 or less  0.201 (ff_cold_rcmax)      0.2739 (ff_hot_rcmin)   uS    13 of 13
-conveyor_a_rx                    50 or less    23.2 (ff_cold_rcmin)       237.5 (ff_hot_rcmax)    Ohm   6 of 13
-conveyor_a_cy                    100 or less   53.83 (ss_cold_rcmin)      67.85 (ff_hot_rcmax)    fF    0 of 13
-conveyor_a_idd_off               1 or less     0.0003507 (ss_cold_rcmax)  1.757 (ff_hot_rcmin)    uA    3 of 13
-conveyor_b_alpha                 0.97 to 1.03  1.006 (ff_cold_rcmin)      1.008 (ff_hot_rcmax)          0 of 13
-conveyor_b_alpha_low             0.97 to 1.03  1.008 (ff_cold_rcmin)      1.011 (ss_cold_rcmax)         0 of 13
-conveyor_b_alpha_high            0.97 to 1.03  1.001 (ss_hot_rcmin)       1.005 (ff_cold_rcmax)         0 of 13
-conveyor_b_alpha_phase_1m        -1 to 1       0.3813 (sf_cold)           0.5864 (fs_hot)         deg   0 of 13
-conveyor_b_alpha_phase_5m        -3 to 3       1.877 (sf_cold)            2.891 (fs_hot)          deg   0 of 13
-conveyor_b_alpha_bandwidth       100 or more   58.95 (ss_cold_rcmax)      274.7 (ss_cold_rcmin)   MHz   5 of 13
-conveyor_b_beta                  0.97 to 1.0   0.9887 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
-conveyor_b_beta_bandwidth        45 or more    26.73 (ff_hot_rcmax)       78.01 (ff_cold_rcmin)   MHz   8 of 13
-conveyor_b_gz                    3 or less     0.2773 (ff_cold_rcmax)     0.3553 (ff_hot_rcmin)   uS    0 of 13
-conveyor_b_rx                    50 or less    23.2 (ff_cold_rcmin)       237.4 (ff_hot_rcmax)    Ohm   6 of 13
-conveyor_b_cy                    100 or less   81.32 (ss_cold_rcmin)      101.4 (ff_hot_rcmax)    fF    1 of 13
-conveyor_b_idd_off               1 or less     0.0003474 (ss_cold_rcmax)  1.753 (ff_hot_rcmin)    uA    3 of 13
-conveyor_gyrator_idd_on          140 or less   113.5 (ss_cold_rcmax)      187.9 (ff_hot_rcmin)    uA    7 of 13
+conveyor_a_rx                    50 or less    23.2 (ff_cold_rcmin)       238.1 (ff_hot_rcmax)    Ohm   6 of 13
+conveyor_a_cy                    100 or less   53.83 (ss_cold_rcmin)      67.92 (ff_hot_rcmax)    fF    0 of 13
+conveyor_a_idd_off               1 or less     0.0004386 (ss_cold_rcmax)  1.863 (ff_hot_rcmin)    uA    3 of 13
+conveyor_b_alpha                 0.97 to 1.03  1.003 (sf_cold)            1.007 (ff_hot_rcmax)          0 of 13
+conveyor_b_alpha_low             0.97 to 1.03  1.006 (sf_cold)            1.008 (ff_hot_rcmax)          0 of 13
+conveyor_b_alpha_high            0.97 to 1.03  0.9984 (ss_cold_rcmax)     1.004 (ff_cold_rcmax)         0 of 13
+conveyor_b_alpha_phase_1m        -1 to 1       0.4 (sf_cold)              0.6048 (ss_hot_rcmax)   deg   0 of 13
+conveyor_b_alpha_phase_5m        -3 to 3       1.946 (sf_cold)            2.968 (fs_hot)          deg   0 of 13
+conveyor_b_alpha_bandwidth       100 or more   54.6 (ss_cold_rcmax)       171.2 (ss_cold_rcmin)   MHz   8 of 13
+conveyor_b_beta                  0.97 to 1     0.9889 (ff_hot_rcmax)      0.9989 (ff_cold_rcmax)        0 of 13
+conveyor_b_beta_bandwidth        45 or more    26.84 (ff_hot_rcmax)       116.1 (ff_cold_rcmin)   MHz   7 of 13
+conveyor_b_gz                    3 or less     0.2784 (ff_cold_rcmax)     0.3553 (ff_hot_rcmin)   uS    0 of 13
+conveyor_b_rx                    50 or less    23.2 (ff_cold_rcmin)       238.1 (ff_hot_rcmax)    Ohm   6 of 13
+conveyor_b_cy                    100 or less   81.32 (ss_cold_rcmin)      101.5 (ff_hot_rcmax)    fF    1 of 13
+conveyor_b_idd_off               1 or less     0.000431 (ss_cold_rcmax)   1.859 (ff_hot_rcmin)    uA    3 of 13
+conveyor_gyrator_idd_on          140 or less   133.7 (ss_cold_rcmax)      223.5 (ff_hot_rcmin)    uA    12 of 13
 ===============================  ============  =========================  ======================  ====  ========
 
 Missed budgets
@@ -546,11 +551,11 @@ They are stretch rows and gate nothing, and the blocks' own rows (issues 11 and 
 
 - Alpha bandwidth, 100 MHz.
   The figure is the first frequency where Iout/I(R) departs 3 dB from its 10 kHz value, and above the buffer's closed-loop bandwidth I(R) falls with Vx while the cancelling current keeps rising with frequency, so alpha rises.
-  The lowest values are at ss_cold_rcmax: 27 MHz in the MICCII-, 30 MHz in A and 59 MHz in B.
+  The lowest values are at ss_cold_rcmax: 28 MHz in the MICCII-, 31 MHz in A and 55 MHz in B.
   What the zin rows see is the phase of alpha in the band, below.
 - Phase of alpha at 1 MHz, 1 deg, and at 5 MHz, 3 deg.
-  Forms A and B hold 0.6 deg at 1 MHz at every corner, and A reaches 3.07 deg at 5 MHz at ss_cold_rcmax.
-  The MICCII- spreads from -1.31 to 0.52 deg at 1 MHz and from -4.9 to 4.1 deg at 5 MHz, because its cancelling capacitor is small and its 5:11 mirror's lag moves with temperature.
+  Forms A and B hold 0.75 deg at 1 MHz at every corner, and A reaches -3.73 deg at 5 MHz at ff_hot_rcmin.
+  The MICCII- spreads from -1.08 to 0.63 deg at 1 MHz and from -5.2 to 3.5 deg at 5 MHz, because its cancelling capacitor is small and its 5:11 mirror's lag moves with temperature.
 - Beta bandwidth, 45 MHz.
   The follower reaches 27 MHz (B) and 31 MHz (A) at ff_hot_rcmax, and the MICCII- 38 MHz there.
   The loop's crossing spans 28 to 58 MHz with at least 62 deg of margin, and a faster crossing at the hot corners needs more first-stage current.
@@ -559,18 +564,18 @@ They are stretch rows and gate nothing, and the blocks' own rows (issues 11 and 
   Its NMOS cascode works in weak inversion at 12 uA, where gm/gds of these devices is about 20, and the PMOS source adds a third.
   At tt this adds about 80 Ohm in series with Lp, against 500 Ohm of omega Lp at 100 kHz.
 - Rx, 50 Ohm.
-  It is 23 Ohm at ff_cold_rcmin and up to 237 Ohm at ff_hot_rcmax, where the loop gain with X unloaded is lowest.
+  It is 23 Ohm at ff_cold_rcmin and up to 238 Ohm at ff_hot_rcmax, where the loop gain with X unloaded is lowest.
   In the gyrator it adds at most 1.2% to R1 and R2.
   In the specified block it asks for a pin resistor of 2 Rx/(2 alpha - 1), about 400 Ohm at ff_hot_rcmax, against the 100 Ohm drawn.
 - Input capacitance at Y, 100 fF.
   Form B reaches 101 fF at ff_hot_rcmax, most of it its 6.5 um cancelling capacitor.
 - Supply with EN low, 1 uA.
-  It reaches 1.76 uA at ff 125 C, all leakage.
+  It reaches 1.87 uA at ff 125 C, all leakage, most of it in the constant-gm loop's wide device, whose drain the enable switch parks at VDD.
 - Supply of both gyrator conveyors, 140 uA.
-  It is 145 uA at tt and 188 uA at ff_hot_rcmin, with each conveyor carrying its own bias generator.
+  It is 172 uA at tt and 224 uA at ff_hot_rcmin, with each conveyor carrying its own bias generator, which the start-up, the ready detector and the stiffer and private cascode lines have made larger by about 13 uA at tt.
   The gyrator will share one generator between its conveyors.
 
-The inverting buffer into 10 pF behind the 100 Ohm pin resistor keeps only 9.6 to 20.9 deg of phase margin (design review finding 13).
+The inverting buffer into 10 pF behind the 100 Ohm pin resistor keeps only 11.3 to 21.5 deg of phase margin (design review finding 13).
 That load belongs to the specified block, whose stability study expects it unstable, and we have not tried to widen it here.
 
 Hand checks

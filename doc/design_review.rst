@@ -103,7 +103,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - With 10 to 12.5 pF on X (ring_tank and the resonator bench), the buffer loop alone keeps only about 15 deg of phase margin.
      - moderate
      - The buffer loop is designed for the largest bench load at X, and the tank and resonator benches run at every corner.
-     - The conveyor bench prints the inverting buffer's loop phase margin with 10 pF behind the 100 Ohm pin resistor (stretch row conveyor_tank_phase_margin of signoff/miccii_inductor.toml), 9.6 to 20.9 deg over the 13 corners.
+     - The conveyor bench prints the inverting buffer's loop phase margin with 10 pF behind the 100 Ohm pin resistor (stretch row conveyor_tank_phase_margin of signoff/miccii_inductor.toml), 11.3 to 21.5 deg over the 13 corners.
        Ringdown row ring_tank of both blocks at 13 corners.
        The resonator bench, not built yet.
    * - R1
@@ -114,7 +114,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - The enable and bursts benches precharge X to each rail (capacitive load) before EN rises, and fail unless X, Y and Z return to the checked operating point.
      - benches/miccii/enable.spice precharges 10 pF and 1 nF to each rail and has an X-open case, and settle reads the whole window unless X, Y and Z all return within 10 mV.
        The specified block fails it at all 13 corners, waking latched.
-       benches/gyrator/enable.spice adds X-open cases with N pulled to each rail, and the gyrator fails it at 12 corners in its 10 pF cases, which end in a limit cycle (doc/inductor.rst).
+       benches/gyrator/enable.spice adds X-open cases with N pulled to each rail and a 10 pF case left at VREF, and the gyrator fails it at all 13 corners in its 10 pF rail cases, which end in a limit cycle (doc/inductor.rst).
        Both bursts benches, not built yet.
 
 Second round: the gyrator
@@ -170,7 +170,7 @@ Each row gives the case in our words, the fix we made, and what covers it.
      - The copy is made exact by cancelling the capacitive current in the output stage's sink.
        A capacitor from Y into the sink's bias chain takes the sink current down by the current that the Miller capacitor and the X node draw, so the output device carries only the load current and the replica copies it.
        In the follower the chain is entered at its PMOS diode and in the inverting form at its NMOS diode, because Y moves against X there.
-       The phase of alpha at 1 MHz is within 0.6 deg of zero at all 13 corners in the gyrator's two forms, and from -1.31 to 0.52 deg in the MICCII-.
+       The phase of alpha at 1 MHz is within 0.75 deg of zero at all 13 corners in the gyrator's two forms, and from -1.08 to 0.63 deg in the MICCII- (doc/conveyor.rst).
      - Stretch rows conveyor_a_alpha_phase_1m, conveyor_b_alpha_phase_1m and conveyor_miccii_alpha_phase_1m, and the 5 MHz rows beside them.
        Zin rows phase and ql of both blocks at 13 corners.
    * - G7
@@ -204,7 +204,7 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - The enable benches, written by tools/enable_bench.py, read settle on every bias branch in every case and print each case's slowest branch (doc/inductor.rst, Start-up).
        Their measurement is tested on waveforms with known answers in tests/test_enable_settle.py.
        Both benches have a case with 10 pF at X left at VREF.
-       The fault startup_removed of signoff/inductor.toml removes the start-up and must fail settle.
+       The fault tests/faults/startup_removed.patch removes the start-up; it becomes a [[fault]] that must fail settle once the block returns from every state, since until then settle reads the whole window anyway (signoff/pending).
    * - L2
      - tools/check_rings.py passes an NMOS whose own ring was deleted when an outer ring of the block encloses it, so guard_ring_removed planted in a block with rings of its own would be caught by nothing.
      - serious
@@ -222,7 +222,7 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - serious
      - No clamp at N; the start order of L1 answers G1.
        The hold switch on N is off in operation.
-     - Zin row phase at ff_hot_rcmin, on the schematic.
+     - Zin row phase at ff_hot_rcmin, on the schematic: 65.7 deg (doc/inductor.rst).
    * - L5
      - A current pulse cannot put X at a rail at every corner: -30 uA reaches only 0.155 V at ff_hot_rcmin.
      - moderate

@@ -44,7 +44,7 @@ X moves by omega Lp times the current, 10 mV at 1 MHz for 2 uA.
 Results
 -------
 
-The figures are those of ``signoff run signoff/inductor.toml`` on the schematics, at all 13 corners and, for the mc rows, 30 fixed-seed samples at tt.
+The figures are those of ``signoff run signoff/inductor.toml`` on the schematics in the clean-clone run of .ci/run on commit b4a2cd6, at all 13 corners and, for the mc rows, 30 fixed-seed samples at tt.
 No layout exists yet, so each row's layout item stays pending.
 
 .. list-table::
@@ -57,68 +57,70 @@ No layout exists yet, so each row's layout item stays pending.
      - margin
    * - idd_on
      - 200 uA or less
-     - 148.6 uA at ff_hot_rcmin
-     - 51.4 uA, but see the limit cycle below
+     - 166.5 uA at ff_hot_rcmin
+     - 33.5 uA, but see the limit cycle below
    * - lp_model
      - 0.9 to 1.1
-     - 1.050 at ss_cold_rcmin
-     - 0.050
+     - 1.026 at ss_hot_rcmax
+     - 0.074
    * - rp
      - 0 kOhm or more
-     - 57.8 kOhm at ss_cold_rcmin
-     - 57.8 kOhm
+     - 57.9 kOhm at ff_cold_rcmin
+     - 57.9 kOhm
    * - ql
      - 5 or more
-     - 14.2 at ss_cold_rcmax
-     - 9.2
+     - 14.4 at ff_cold_rcmax
+     - 9.4
    * - mc_rp
      - 0 kOhm or more, 30 samples
-     - 91.0 kOhm, tt sample 27
-     - 91.0 kOhm
+     - 91.3 kOhm, tt sample 10
+     - 91.3 kOhm
    * - mc_ql
      - 5 or more, 30 samples
-     - 15.8, tt sample 27
-     - 10.8
+     - 16.6, tt sample 10
+     - 11.6
    * - phase
      - 60 deg or more
-     - 66.1 deg at ff_hot_rcmin
-     - 6.1 deg
+     - 65.7 deg at ff_hot_rcmin
+     - 5.7 deg
    * - passive
      - 90 deg or less
-     - 88.1 deg at ff_hot_rcmin
-     - 1.9 deg
+     - 89.66 deg at ss_hot_rcmin
+     - 0.34 deg
    * - settle
      - 1 us or less
-     - 200 us, the whole window, at 12 corners
+     - 200 us, the whole window, at all 13 corners
      - missed
    * - ring_open
      - 1 mV or less
-     - 0.0069 mV at ff_hot_rcmax
-     - 0.993 mV
+     - 0.0080 mV at ff_hot_rcmax
+     - 0.992 mV
    * - ring_tank
      - 1 mV or less
-     - 0.058 mV at ff_hot_rcmax
-     - 0.942 mV
+     - 0.179 mV at ss_hot_rcmin
+     - 0.821 mV
    * - ring_lf
      - 1 or less
-     - 0.34 at ff_hot_rcmax
-     - 0.66
+     - 0.36 at ff_hot_rcmax
+     - 0.64
    * - ring_op
      - 10 mV or less
-     - 0.0069 mV at ff_hot_rcmax
+     - 0.0080 mV at ff_hot_rcmax
      - 9.99 mV
 
-The enable bench returns in five of its seven cases at every corner: X open, X open with N pulled to either rail against the hold switch (design review G1), and 1 nF precharged to either rail.
-The bias settles in 0.055 to 0.062 us.
-The two cases with 10 pF precharged to a rail return only at ff_hot_rcmin, and at the other 12 corners end in the limit cycle below, so settle reads the whole window there and idd_on is read during the oscillation.
+The enable bench returns in six of its eight cases at every corner: X open, X open with N pulled to either rail against the hold switch (design review G1), 10 pF at X left at VREF, and 1 nF precharged to either rail.
+The two cases with 10 pF precharged to a rail end in the limit cycle below at all 13 corners, so settle reads the whole window and idd_on is read during the oscillation.
+Start-up, above, gives the bias branches' settle times.
 The enable deck runs with a charge tolerance 100 times below ngspice's default, without which its transient stopped with "timestep too small" soon after EN rose at 8 corners, and over a 200 us window, ten times the slowest 1 nF decay time of the decay bench with room for the slew.
-In ``signoff run signoff/inductor.toml`` on 8 cores, beside a run of the specified block's, its 13 corners took 17 minutes.
 
 ring_lf is the last over the first amplitude of the 1 nF case within 200 us.
 The ringdown bench's 10 fC kick puts only 10 uV on 1 nF, about the deck's voltage tolerance, so at ff_hot_rcmax ring_lf compares what the solver leaves rather than a ring, while the decay bench's 1 pC kick shows the ring decaying at 0.092 per us at that corner.
 
 The stretch figure of design review G7, the smallest Re(Yin) from 5 to 500 MHz, is printed as re_yin_min_us and held by the stretch row hf_re_yin.
-It is at least 1.41 uS at every corner, the least at ff_hot_rcmin, so re_yin_negative_hz, the frequency where it would turn negative, has no value; with eight RL units it had reached -0.53 uS there.
+It is at least 0.25 uS at every corner, the least at ss_hot_rcmin, so re_yin_negative_hz, the frequency where it would turn negative, has no value; with eight RL units it had reached -0.53 uS at ff_hot_rcmin.
+
+Against the first gyrator (e4054cb) this tree's bias took margin from two high-frequency figures: passive from 1.9 to 0.34 deg, its worst corner moving from ff_hot_rcmin to ss_hot_rcmin, and the least Re(Yin) above the band from 1.41 to 0.25 uS.
+We have not traced which part of the change takes it, and the 10 fF wiring budget of design review B3 now has less room.
 
 The planted latching case, tests/faults/conveyor_b_sign_reversed.patch, gives B the copy that pulls from X, so the loop turns positive, and it is a [[fault]] of signoff/inductor.toml that must fail ring_op on the schematic.
 A block latched this way is latched already at its DC operating point, where a kick shows no departure, so the ringdown bench holds N through 1 mS at the voltage that two secant steps find to carry no current, and releases it as the kick enters X.
@@ -132,7 +134,7 @@ The enable bench, benches/gyrator/enable.spice, written by tools/enable_bench.py
 It reads them in every case and prints each case's slowest branch.
 The row's figure is taken over the four cases that start at the operating point: X open, X open with N pulled to either rail while EN is low, and 10 pF at X left at VREF (design review L1).
 In the four rail cases the loop starts far from its operating point, the tails follow X's common mode and the cascode lines pick up the ring, so those cases print their time and are judged by their return at the window's end.
-tools/settle_table.py writes the tables below from a run's logs; these come from the run of ``signoff run signoff/inductor.toml`` in the clean-clone CI run of this tree.
+tools/settle_table.py writes the tables below from a run's logs; these come from ``signoff run signoff/inductor.toml`` in a clean-clone run of .ci/run on commit b4a2cd6, whose circuits and benches this tree keeps.
 
 =============  ============  =============  =========  ======================
 corner         slowest (us)  branch (case)  settle_us  cases that return
@@ -141,12 +143,12 @@ ff_cold_rcmax  0.337         ncas (nhi)     200        all but tankhi, tanklo
 ff_cold_rcmin  0.277         ncas (nhi)     200        all but tankhi, tanklo
 ff_hot_rcmax   0.458         pcas (nhi)     200        all but tankhi, tanklo
 ff_hot_rcmin   0.439         pcas (nhi)     200        all but tankhi, tanklo
-fs_cold        0.307         ncas (nhi)     200        all but tankhi, tanklo
+fs_cold        0.310         ncas (nhi)     200        all but tankhi, tanklo
 fs_hot         0.334         pcas (nhi)     200        all but tankhi, tanklo
-sf_cold        0.337         ncas (nhi)     200        all but tankhi, tanklo
+sf_cold        0.340         ncas (nhi)     200        all but tankhi, tanklo
 sf_hot         0.345         pcas (nhi)     200        all but tankhi, tanklo
-ss_cold_rcmax  0.385         ncas (nhi)     200        all but tankhi, tanklo
-ss_cold_rcmin  0.317         ncas (nhi)     200        all but tankhi, tanklo
+ss_cold_rcmax  0.388         ncas (nhi)     200        all but tankhi, tanklo
+ss_cold_rcmin  0.319         ncas (open)    200        all but tankhi, tanklo
 ss_hot_rcmax   0.398         pcas (nhi)     200        all but tankhi, tanklo
 ss_hot_rcmin   0.495         pcas (nhi)     200        all but tankhi, tanklo
 tt             0.325         pcas (nhi)     200        all but tankhi, tanklo
@@ -185,12 +187,18 @@ b_copy_sink    0.204         0.225         0.199
 
 The start order alone does not end the limit cycle in any case.
 It does end the start-up kick of design review L1: with 10 pF at X left at VREF the block now returns at every corner, where the review found the first gyrator falling into the limit cycle from that start, 395 mV peak to peak at tt and 408 mV at ss_cold_rcmax.
-With the fault tests/faults/startup_removed.patch planted, which takes out the start-up and M26, the loop can rest at zero current, and the fault is a [[fault]] of signoff/inductor.toml that must fail settle.
+The fault tests/faults/startup_removed.patch takes out the start-up and M26, so that the loop can rest at zero current.
+In a probe deck on an earlier state of this design, not kept, the loop without them carried 1 nA for the whole 4 us after EN at ss_cold_rcmax with X open, and at tt its branches settled only 1.0 us after EN.
+It waits in signoff/pending as a [[fault]] to be: while the 10 pF rail cases keep settle at the whole window at every corner, a fault of settle proves nothing, and its enable runs would cost about 100 CPU-minutes.
 
 Limit cycle with 10 pF at X
 ---------------------------
 
-With 10 pF at X precharged to either rail, the gyrator does not return when EN rises but settles into a steady oscillation, at 12 of the 13 corners.
+With 10 pF at X precharged to either rail, the gyrator does not return when EN rises but settles into a steady oscillation.
+The first gyrator did so at 12 of the 13 corners and returned at ff_hot_rcmin; this tree cycles at all 13.
+The NMOS cascode line at twice its former current (doc/conveyor.rst) took that corner's return away: in probe decks at ff_hot_rcmin, not kept, the block returned from either rail with the former line and with the PMOS line alone at two or three times its current, and cycled once the NMOS line carried twice its current.
+We kept the stiffer line, because the start-up needs it and the return at that one corner rested on a loop that cycles at the other twelve.
+The figures below, and the recorded attempts, are those of the first gyrator (e4054cb); the attempts' patches were carried over to this tree so that ``make wake-attempts`` still applies them, but were not run again.
 The study bench benches/gyrator/wake.spice runs these two cases and the X-open case alone over 41 us, beside a reference block that is on from the start.
 In ``signoff sim signoff/inductor.toml wake --schematic --samples 0`` the pin's peak-to-peak over the last 5 us was 295 mV at ff_hot_rcmax to 411 mV at ff_cold_rcmax, and 0.28 mV at ff_hot_rcmin, the one corner that returns.
 The 1 nF cases and the X-open cases of the enable bench return at every corner, and so does the 10 pF case of the ringdown bench, whose kick moves X by 1 mV.
@@ -233,23 +241,25 @@ The schematic's Lp and QL come from the zin bench.
 The decay comes from the study bench benches/gyrator/decay.spice, which holds N as the ringdown bench does, kicks X with 1 pC, and reads the ring's half peak-to-peak 30 us apart.
 Each measured figure goes where its bench measured it.
 alpha and beta are taken against the current in the conveyor's own resistor, so the model's E nodes carry no capacitance of their own: with Cn and Cy there as well, cores.py copied that capacitive current a second time and read QL as 8.5.
-The copy of B leads and that of A lags at 1 MHz, by 0.47 and 0.12 deg at tt, which no pole stands for, so the model's copies have none.
+The copy of B leads and that of A lags at 1 MHz, by 0.49 and 0.08 deg at tt in the conveyor bench of the clean-clone run of b4a2cd6, which no pole stands for, so the model's copies have none.
 
-The figures of ``python3 -m pytest -s tests/test_gyrator_cores.py``:
+The figures of ``python3 -m pytest -s tests/test_gyrator_cores.py`` on this tree:
 
 =======================  =========  ===========  ==========
 figure at tt             schematic  cores.py     accepted
 =======================  =========  ===========  ==========
-Lp at 1 MHz, uH          873.5      852.8        within 10%
-QL at 1 MHz              17.5       14.4         within 40%
-decay with 1 nF, 1/us    0.103      0.108        within 40%
+Lp at 1 MHz, uH          857.5      849.5        within 10%
+QL at 1 MHz              18.4       14.2         within 40%
+decay with 1 nF, 1/us    0.104      0.109        within 40%
 =======================  =========  ===========  ==========
 
 QL is the least exact because it is the small difference of the losses and the negative conductance that the loop's lag gives, about 1/(omega Lp) per radian of lag, 181 uS per radian at 1 MHz.
-At every corner, ``signoff sim signoff/inductor.toml decay --schematic --samples 0`` gives decay rates from 0.089 per us at ss_hot_rcmax, a decay time of 11 us, to 0.147 per us at ff_hot_rcmin.
+At every corner, ``signoff sim signoff/inductor.toml decay --schematic --samples 0`` on the first gyrator (e4054cb) gave decay rates from 0.089 per us at ss_hot_rcmax, a decay time of 11 us, to 0.147 per us at ff_hot_rcmin; we did not run it again on this tree.
 
 Not done yet
 ------------
 
 - A block that returns from a rail with 10 pF at X, which the enable and bursts rows need.
+- The fault startup_removed as a [[fault]] of signoff/inductor.toml, once the block returns.
+- A bias whose operating point ngspice finds without the 1 pS node shunt that both configurations now set.
 - The layout, and with it every row's layout item.
