@@ -204,7 +204,7 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - The enable benches, written by tools/enable_bench.py, read settle on every bias branch in every case and print each case's slowest branch (doc/inductor.rst, Start-up).
        Their measurement is tested on waveforms with known answers in tests/test_enable_settle.py.
        Both benches have a case with 10 pF at X left at VREF.
-       The fault tests/faults/startup_removed.patch removes the start-up; it becomes a [[fault]] that must fail settle once the block returns from every state, since until then settle reads the whole window anyway (signoff/pending).
+       The fault tests/faults/startup_removed.patch removes the start-up; it becomes a [[fault]] that must fail settle once the block returns from every state, since until then settle reads the whole window anyway (doc/inductor.rst, Start-up).
    * - L2
      - tools/check_rings.py passes an NMOS whose own ring was deleted when an outer ring of the block encloses it, so guard_ring_removed planted in a block with rings of its own would be caught by nothing.
      - serious

@@ -189,7 +189,7 @@ The start order alone does not end the limit cycle in any case.
 It does end the start-up kick of design review L1: with 10 pF at X left at VREF the block now returns at every corner, where the review found the first gyrator falling into the limit cycle from that start, 395 mV peak to peak at tt and 408 mV at ss_cold_rcmax.
 The fault tests/faults/startup_removed.patch takes out the start-up and M26, so that the loop can rest at zero current.
 In a probe deck on an earlier state of this design, not kept, the loop without them carried 1 nA for the whole 4 us after EN at ss_cold_rcmax with X open, and at tt its branches settled only 1.0 us after EN.
-It waits in signoff/pending as a [[fault]] to be: while the 10 pF rail cases keep settle at the whole window at every corner, a fault of settle proves nothing, and its enable runs would cost about 100 CPU-minutes.
+It is not yet a [[fault]] of signoff/inductor.toml, and the locked pending list has no row for it, so this document and doc/design_review.rst carry it: while the 10 pF rail cases keep settle at the whole window at every corner, a fault of settle proves nothing, and its enable runs would cost about 100 CPU-minutes.
 
 Limit cycle with 10 pF at X
 ---------------------------
