@@ -130,11 +130,11 @@ Start-up
 --------
 
 When EN rises the bias comes up first, and the loop is released only once a replica of the tails and both cascode lines are up (doc/conveyor.rst, Start-up and start order).
-The enable bench, benches/gyrator/enable.spice, written by tools/enable_bench.py, reads settle as the last time any bias branch current leaves its 1% band: the reference, the PMOS line, the four cascode lines, both devices of the constant-gm loop, each buffer's two tails, sink and sink chain, and the constant parts of both copies, 20 branches in all.
+The enable bench, benches/gyrator/enable.spice, written by tools/enable_bench.py, reads settle as the last time any bias branch current leaves its 1% band: the reference, the PMOS line, the four shared cascode lines and the two of B's copy, both devices of the constant-gm loop, each buffer's two tails, sink and sink chain, and the constant parts of both copies, 22 branches in all.
 It reads them in every case and prints each case's slowest branch.
 The row's figure is taken over the four cases that start at the operating point: X open, X open with N pulled to either rail while EN is low, and 10 pF at X left at VREF (design review L1).
 In the four rail cases the loop starts far from its operating point, the tails follow X's common mode and the cascode lines pick up the ring, so those cases print their time and are judged by their return at the window's end.
-tools/settle_table.py writes the tables below from a run's logs; these come from ``signoff run signoff/inductor.toml`` in a clean-clone run of .ci/run on commit b4a2cd6, whose circuits and benches this tree keeps.
+tools/settle_table.py writes the tables below from a run's logs; these come from ``signoff sim signoff/inductor.toml enable --schematic --samples 0`` on this tree, whose circuits are those of the clean-clone run of commit b4a2cd6 and whose bench reads B's two cascode lines as well.
 
 =============  ============  =============  =========  ======================
 corner         slowest (us)  branch (case)  settle_us  cases that return
@@ -171,6 +171,8 @@ ncas1          0.219         0.245         0.221
 pcas1          0.310         0.301         0.255
 loop           0.140         0.148         0.146
 loop_diode     0.153         0.164         0.160
+ncasr          0.219         0.232         0.207
+pcasr          0.280         0.255         0.249
 a_tail_1       0.231         0.239         0.205
 a_tail_2       0.235         0.243         0.208
 a_sink         0.389         0.408         0.363

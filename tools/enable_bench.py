@@ -7,7 +7,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 EN_RISE = 1e-6
-EDGE = 0.1e-6
 BAND = 0.01
 
 NMOS = "nsg13_lv_nmos"
@@ -51,6 +50,8 @@ def bias_branches(bias, buffers, copies):
         ("pcas1", f"{bias}.xm20", PMOS),
         ("loop", f"{bias}.xm23", NMOS),
         ("loop_diode", f"{bias}.xm22", NMOS),
+        ("ncasr", f"{bias}.xm50", NMOS),
+        ("pcasr", f"{bias}.xm54", PMOS),
     ]
     for prefix, buffer in buffers:
         branches += [

@@ -81,8 +81,8 @@ b_lflo x_lflo 0 i = 0.01 * v(low) / {vdd} * v(x_lflo)
 .control
 * bias branches and the device that carries each
 set cases = ( open nhi nlo tankvref tankhi tanklo lfhi lflo )
-set branches = ( reference pmos_line ncas pcas ncas1 pcas1 loop loop_diode a_tail_1 a_tail_2 a_sink a_chain_p a_chain_n b_tail_1 b_tail_2 b_sink b_chain_p b_chain_n a_copy_source b_copy_sink )
-set devices = ( x1.xm4.nsg13_lv_nmos x1.xm7.nsg13_lv_pmos x1.xm10.nsg13_lv_nmos x1.xm13.nsg13_lv_pmos x1.xm17.nsg13_lv_nmos x1.xm20.nsg13_lv_pmos x1.xm23.nsg13_lv_nmos x1.xm22.nsg13_lv_nmos x2.xm5.nsg13_lv_nmos x2.xm6.nsg13_lv_nmos x2.xm17.nsg13_lv_nmos x2.xm20.nsg13_lv_pmos x2.xm22.nsg13_lv_nmos x4.xm5.nsg13_lv_nmos x4.xm6.nsg13_lv_nmos x4.xm17.nsg13_lv_nmos x4.xm20.nsg13_lv_pmos x4.xm22.nsg13_lv_nmos x3.xm7.nsg13_lv_pmos x5.xm3.nsg13_lv_nmos )
+set branches = ( reference pmos_line ncas pcas ncas1 pcas1 loop loop_diode ncasr pcasr a_tail_1 a_tail_2 a_sink a_chain_p a_chain_n b_tail_1 b_tail_2 b_sink b_chain_p b_chain_n a_copy_source b_copy_sink )
+set devices = ( x1.xm4.nsg13_lv_nmos x1.xm7.nsg13_lv_pmos x1.xm10.nsg13_lv_nmos x1.xm13.nsg13_lv_pmos x1.xm17.nsg13_lv_nmos x1.xm20.nsg13_lv_pmos x1.xm23.nsg13_lv_nmos x1.xm22.nsg13_lv_nmos x1.xm50.nsg13_lv_nmos x1.xm54.nsg13_lv_pmos x2.xm5.nsg13_lv_nmos x2.xm6.nsg13_lv_nmos x2.xm17.nsg13_lv_nmos x2.xm20.nsg13_lv_pmos x2.xm22.nsg13_lv_nmos x4.xm5.nsg13_lv_nmos x4.xm6.nsg13_lv_nmos x4.xm17.nsg13_lv_nmos x4.xm20.nsg13_lv_pmos x4.xm22.nsg13_lv_nmos x3.xm7.nsg13_lv_pmos x5.xm3.nsg13_lv_nmos )
 save v(x_ref) v(xref.xi) v(xref.n)
 foreach c $cases
   save v(x_{$c}) v(x{$c}.xi) v(x{$c}.n) i(vdd_{$c})

@@ -64,8 +64,8 @@ b_lflo x_lflo 0 i = 0.01 * v(low) / {vdd} * v(x_lflo)
 .control
 * bias branches and the device that carries each
 set cases = ( open tankvref tankhi tanklo lfhi lflo )
-set branches = ( reference pmos_line ncas pcas ncas1 pcas1 loop loop_diode tail_1 tail_2 sink chain_p chain_n copy_source )
-set devices = ( x1.x1.xm4.nsg13_lv_nmos x1.x1.xm7.nsg13_lv_pmos x1.x1.xm10.nsg13_lv_nmos x1.x1.xm13.nsg13_lv_pmos x1.x1.xm17.nsg13_lv_nmos x1.x1.xm20.nsg13_lv_pmos x1.x1.xm23.nsg13_lv_nmos x1.x1.xm22.nsg13_lv_nmos x1.x2.xm5.nsg13_lv_nmos x1.x2.xm6.nsg13_lv_nmos x1.x2.xm17.nsg13_lv_nmos x1.x2.xm20.nsg13_lv_pmos x1.x2.xm22.nsg13_lv_nmos x1.x3.xm7.nsg13_lv_pmos )
+set branches = ( reference pmos_line ncas pcas ncas1 pcas1 loop loop_diode ncasr pcasr tail_1 tail_2 sink chain_p chain_n copy_source )
+set devices = ( x1.x1.xm4.nsg13_lv_nmos x1.x1.xm7.nsg13_lv_pmos x1.x1.xm10.nsg13_lv_nmos x1.x1.xm13.nsg13_lv_pmos x1.x1.xm17.nsg13_lv_nmos x1.x1.xm20.nsg13_lv_pmos x1.x1.xm23.nsg13_lv_nmos x1.x1.xm22.nsg13_lv_nmos x1.x1.xm50.nsg13_lv_nmos x1.x1.xm54.nsg13_lv_pmos x1.x2.xm5.nsg13_lv_nmos x1.x2.xm6.nsg13_lv_nmos x1.x2.xm17.nsg13_lv_nmos x1.x2.xm20.nsg13_lv_pmos x1.x2.xm22.nsg13_lv_nmos x1.x3.xm7.nsg13_lv_pmos )
 foreach c $cases
   save v(x_{$c}) v(x{$c}.y) v(x{$c}.z) i(vdd_{$c})
   foreach d $devices

@@ -1,4 +1,4 @@
-* bias generator, gated by en
+* bias generator with its start-up and ready lines, gated by en
 .subckt bias en enb nb gref pb ncas pcas ncas1 pcas1 ncasr pcasr rdy rdyb vdd vss
 M1 enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 M2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
