@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout benches draw attempts wake-attempts check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
+.PHONY: all layout benches draw attempts wake-attempts wake-study latch-check check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
 
 all: signoff
 
@@ -47,9 +47,9 @@ draw: layout
 # Recorded attempts, each a patch applied to a copy of the tree with one
 # bench at every corner on the schematic: a study, not part of the
 # sign-off. attempts holds the three to stabilise the specified block, with
-# its ringdown bench; wake-attempts the four against the gyrator's limit
-# cycle with 10 pF at X, with the wake bench. A corner whose transient does
-# not converge is printed as not measured.
+# its ringdown bench; wake-attempts the seven against the gyrator's limit
+# cycle with 10 pF at X and after an overload, with the wake bench. A
+# corner whose transient does not converge is printed as not measured.
 
 attempts: ATTEMPTS = $(wildcard analysis/attempts/*.patch)
 attempts: ATTEMPT_CONFIG = signoff/miccii_inductor.toml
@@ -69,6 +69,38 @@ attempts wake-attempts: netlists
 	      || echo "attempt $$name: some runs gave no value"; \
 	    echo "attempt $$name:"; grep -E '^(row|$(ATTEMPT_BENCH) )' $$copy/bench.out; \
 	done
+
+# Wake study of the gyrator on the schematic at every corner: EN rising with
+# X precharged to 0, 0.3, 0.9 and 1.2 V with each load at X, and EN dropped
+# and raised again in a ring, a deck for each load. A study, not part of the
+# sign-off: a case that does not return is listed with its figures in
+# build/wake_study.rst, and the target fails only where a run failed or a
+# figure is missing.
+
+WAKE_BENCHES = wake_open wake_10p wake_100p wake_1n
+WAKE_DECKS = $(WAKE_BENCHES:%=benches/gyrator/%.spice)
+
+$(WAKE_DECKS) &: tools/wake_bench.py
+	$(PYTHON_EXE) tools/wake_bench.py -o benches/gyrator
+
+wake-study: netlists $(WAKE_DECKS)
+	mkdir -p build
+	signoff sim signoff/inductor.toml $(WAKE_BENCHES) --schematic --samples 0 --out build/wake_study > build/wake_study.out 2>&1; \
+	status=$$?; \
+	$(PYTHON_EXE) tools/wake_table.py build/wake_study/spec > build/wake_study.rst || status=1; \
+	cat build/wake_study.rst; \
+	if [ $$status -ne 0 ]; then tail -n 30 build/wake_study.out; echo "wake study: a run failed or a figure is missing"; exit 1; fi
+
+# The gyrator's ringdown bench at tt alone, for the planted latching fault:
+# prints "ring_op missed at tt" and fails when the row is missed, and fails
+# with another message when the row was not judged at all.
+
+latch-check: netlists
+	mkdir -p build
+	signoff sim signoff/inductor.toml ringdown --schematic --corner tt --samples 0 --out build/latch_check > build/latch_check.out 2>&1; \
+	if grep -q '^row ring_op, met on the schematic' build/latch_check.out; then echo "ring_op met at tt"; \
+	elif grep -q '^row ring_op, missed on the schematic' build/latch_check.out; then echo "ring_op missed at tt"; exit 1; \
+	else tail -n 20 build/latch_check.out; echo "latch check: ring_op was not judged"; exit 2; fi
 
 # Our ring enclosure check on every sample cell
 

@@ -162,8 +162,9 @@ Each row gives the case in our words, the fix we made, and what covers it.
      - serious
      - The buffer is a telescopic two-pair first stage with Miller compensation and a nulling resistor in rppd.
        Its input pair tails come from a constant-gm reference whose current is set by an rppd resistor, so the pair's gm and with it the loop's crossing follow 1/R across temperature.
-       The loop phase margin into 20 kOhm and 50 fF at X is 62.1 to 77.4 deg over the 13 corners.
-     - Stretch row conveyor_loop_phase_margin of both block configurations, from benches/conveyor.spice.
+       The buffer's loop phase margin into 20 kOhm and 50 fF at X is 62.1 to 77.4 deg over the 13 corners.
+       The gyrator's follower, with twice the first-stage current and no more Miller capacitance, has only 30 to 54 deg, a listed weakness (doc/inductor.rst, Results).
+     - Stretch row conveyor_loop_phase_margin of both block configurations, from benches/miccii/conveyor.spice for the buffer and benches/conveyor.spice for the follower.
    * - G6
      - Miller compensation returns its current to X outside the copied device, so Z leads Ix by 3.5 deg at 1 MHz, and in the gyrator QL fell to 6.0 and the smallest phase to 56.5 deg.
      - serious
@@ -178,6 +179,7 @@ Each row gives the case in our words, the fix we made, and what covers it.
      - moderate
      - The zin bench prints the smallest Re(Yin) from 5 to 500 MHz and where it turns negative, and the datasheet states the pin's high-frequency limit.
      - Stretch row hf_re_yin of the gyrator's zin bench at 13 corners.
+       With the buffer it held at least 0.25 uS; with the gyrator's follower it is negative again at 11 corners, down to -65.9 uS near 99 MHz at ff_cold_rcmin (doc/inductor.rst, Results).
        The datasheet, not built yet.
 
 Third round: large signals, layout and budgets
@@ -216,7 +218,8 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - serious
      - Each bench gets a CPU budget from its time per corner and the extraction factor, the enable cases become the first burst of the bursts deck, every 1 nF window is ten decay times of the slowest corner, and the conveyor bench runs in one configuration.
      - Each closing note gives every bench's CPU time per corner.
-       The budgets per bench, the bursts deck and the shorter 1 nF window, not built yet.
+       The 1 nF windows of the gyrator's enable and ringdown benches are ten decay times at the slowest corner plus the slew, each ringdown load runs as a circuit of its own, the conveyor bench is split so that each configuration simulates only its own forms, and the latching fault runs its bench at tt alone.
+       The budgets per bench and the bursts deck, not built yet.
    * - L4
      - A conductance of 0.1, 0.2 and 0.5 uS from N to VREF takes the phase at ff_hot_rcmin from 65.9 to 62.2, 58.8 and 49.8 deg, so no clamp at N can meet the phase row.
      - serious
@@ -227,12 +230,14 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - A current pulse cannot put X at a rail at every corner: -30 uA reaches only 0.155 V at ff_hot_rcmin.
      - moderate
      - The overload cases drive X through a switched 100 Ohm to each rail, hold it until X is within 50 mV of the rail, and release it.
-     - Ringdown overload cases, not built yet.
+     - Six overload cases of the ringdown bench, X open, 10 pF and 1 nF from each rail, held by ring_op at 13 corners, which prints no figure if X missed its rail (doc/inductor.rst, Large signals).
+       Their measurement is tested on known waveforms in tests/test_ringdown_overload.py.
    * - L6
      - The follower's class-A sink into R1 puts a floor of 0.37 to 0.40 V on X, below which the error saturates any first stage.
      - moderate
-     - Class-AB drive within the supply row, or a clamp on the first-stage output.
-     - The conveyor bench's output range and the enable and overload cases with X at 0 V, not built yet.
+     - The gyrator's follower compares X with Y in an NMOS and a PMOS pair side by side, and a clamp keeps its first-stage output from slewing to VDD while X sits below the floor; the floor itself stays.
+     - The conveyor bench prints the output range (stretch rows conveyor_a_x_low and conveyor_a_x_high and B's), 0.355 to 0.395 V at the low end over the corners.
+       The enable and overload cases with X at each rail return at 13 corners, and so does the wake study from 0, 0.3, 0.9 and 1.2 V (doc/inductor.rst, Large signals).
    * - B1
      - The gyrator's parts drawn with the primitives sum to 12,478 um2 and pack into 14,394 um2 before routing, which leaves about 600 um2 against the 15,000 um2 row.
      - serious

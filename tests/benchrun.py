@@ -1,7 +1,6 @@
 """Runs that several tests share: a bench at tt through signoff, a bare ngspice deck, and a post script on a written run log."""
 
 import functools
-import math
 import os
 import re
 import subprocess
@@ -11,6 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+sys.path.insert(0, str(ROOT / "tools"))
+
+from runlog import figures  # noqa: E402,F401
 
 
 def tt_log(config, bench, schematic=False, out=None):
@@ -58,22 +60,6 @@ def ngspice(deck, folder, kit=False):
     assert result.returncode == 0, result.stdout + result.stderr
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
     assert values, result.stdout
-    return values
-
-
-def figures(text, names):
-    """Each named figure from exactly one line name = number, finite."""
-    values = {}
-    for name in names:
-        lines = re.findall(rf"^{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.M)
-        if len(lines) != 1:
-            raise ValueError(f"{name} printed {len(lines)} times")
-        if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", lines[0]):
-            raise ValueError(f"{name} = {lines[0]!r} is not a number")
-        value = float(lines[0])
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {lines[0]}")
-        values[name] = value
     return values
 
 

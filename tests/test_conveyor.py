@@ -21,10 +21,16 @@ NETLISTS = ROOT / "build" / "xschem"
 
 FORMS = ["conveyor_miccii", "conveyor_minus", "conveyor_plus"]
 COPY = {"conveyor_miccii": "copy_miccii", "conveyor_minus": "copy_minus", "conveyor_plus": "copy_plus"}
+BUFFER = {"conveyor_miccii": "buffer", "conveyor_minus": "follower", "conveyor_plus": "follower"}
+LOOP = {
+    "buffer": "xbuffer vref vref fb x_loop a vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd 0 buffer",
+    "follower": "xbuffer vref fb x_loop a nb gref ncas pcas1 pcas qp qn en enb vdd 0 follower",
+}
 
-# Alpha and beta as benches/conveyor.spice takes them, where i(vz) is the
-# current out of Z and i(vr) the current out of X, and the share of X's
-# current that alpha is counted against.
+# Alpha and beta as the conveyor benches take them (benches/conveyor.spice
+# for the gyrator's forms, benches/miccii/conveyor.spice for MICCII-), where
+# i(vz) is the current out of Z and i(vr) the current out of X, and the
+# share of X's current that alpha is counted against.
 ALPHA = {
     "conveyor_miccii": ("-i(vz_alpha) / (2 * i(vr_alpha))", 2),
     "conveyor_minus": ("-i(vz_alpha) / i(vr_alpha)", 1),
@@ -79,7 +85,8 @@ def copy_lets(form):
 def deck(form):
     copy, _ = copy_lets(form)
     return (CASES / "conveyor_hand.spice").read_text().format(
-        netlist=NETLISTS / f"{form}.spice", form=form, alpha=ALPHA[form][0], beta=BETA[form], copy=copy)
+        netlist=NETLISTS / f"{form}.spice", form=form, alpha=ALPHA[form][0], beta=BETA[form],
+        loop=LOOP[BUFFER[form]], copy=copy)
 
 
 # benchrun.ngspice reads a print such as 1.1,2e-5 as 1.1, so the run is
@@ -130,10 +137,10 @@ def fingers(form, cell, device):
 
 
 def drawn_alpha(form):
-    """Replica fingers over the buffer output device's, times the Z mirror's finger ratio where
+    """Replica fingers over the output device's, times the Z mirror's finger ratio where
     the copy has one, over the share of X's current."""
     replica, replica_width, replica_length = fingers(form, COPY[form], "M1")
-    output, output_width, output_length = fingers(form, "buffer", "M15")
+    output, output_width, output_length = fingers(form, BUFFER[form], "M15")
     assert math.isclose(replica_width, output_width) and replica_length == output_length
     ratio = replica / output
     if form in MIRRORED:

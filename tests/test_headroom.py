@@ -61,7 +61,7 @@ def test_netlist_missing_a_drawn_device_refused(tmp_path, monkeypatch):
     cut = "\n".join(line for line in netlist.splitlines() if not line.startswith("XM15 "))
     (tmp_path / "conveyor_minus.spice").write_text(cut)
     monkeypatch.setattr(headroom, "NETLISTS", tmp_path)
-    with pytest.raises(headroom.HeadroomError, match="lacks .*buffer M15"):
+    with pytest.raises(headroom.HeadroomError, match="lacks .*follower M15"):
         headroom.form_devices("conveyor_minus")
 
 

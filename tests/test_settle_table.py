@@ -93,4 +93,5 @@ def test_tables_from_a_folder(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "pcas (open)" in result.stdout
     header = [line for line in result.stdout.splitlines() if line.startswith("branch")]
-    assert header == ["branch         ff_hot_rcmin"]
+    width = max(len(name) for name, _, _ in BLOCK.branches)
+    assert header == ["branch".ljust(width) + "  ff_hot_rcmin"]

@@ -39,7 +39,30 @@ class Block:
         self.reference = reference
 
 
-def bias_branches(bias, buffers, copies):
+# constant-current devices of each buffer cell, by branch name
+BUFFER_BRANCHES = [
+    ("tail_1", "xm5", NMOS),
+    ("tail_2", "xm6", NMOS),
+    ("sink", "xm17", NMOS),
+    ("chain_p", "xm20", PMOS),
+    ("chain_n", "xm22", NMOS),
+]
+
+FOLLOWER_BRANCHES = [
+    ("tail_n", "xm5", NMOS),
+    ("tail_p", "xm6", PMOS),
+    ("fold_1", "xm25", NMOS),
+    ("fold_2", "xm26", NMOS),
+    ("tail_p_line", "xm27", NMOS),
+    ("fold_cascode", "xm31", PMOS),
+    ("clamp_line", "xm36", NMOS),
+    ("sink", "xm17", NMOS),
+    ("chain_p", "xm20", PMOS),
+    ("chain_n", "xm22", NMOS),
+]
+
+
+def bias_branches(bias, buffers, copies, buffer_branches=BUFFER_BRANCHES):
     """Name, device path and model of every bias branch under one block."""
     branches = [
         ("reference", f"{bias}.xm4", NMOS),
@@ -54,13 +77,8 @@ def bias_branches(bias, buffers, copies):
         ("pcasr", f"{bias}.xm54", PMOS),
     ]
     for prefix, buffer in buffers:
-        branches += [
-            (f"{prefix}tail_1", f"{buffer}.xm5", NMOS),
-            (f"{prefix}tail_2", f"{buffer}.xm6", NMOS),
-            (f"{prefix}sink", f"{buffer}.xm17", NMOS),
-            (f"{prefix}chain_p", f"{buffer}.xm20", PMOS),
-            (f"{prefix}chain_n", f"{buffer}.xm22", NMOS),
-        ]
+        branches += [(f"{prefix}{name}", f"{buffer}.{device}", model)
+                     for name, device, model in buffer_branches]
     return branches + copies
 
 
@@ -75,17 +93,19 @@ RAIL_CASES = [
 GYRATOR = Block(
     name="gyrator",
     cell="inductor",
-    title="Enable of the gyrator: EN rises at 1 us, then a 200 us window",
-    window=200e-6,
+    title="Enable of the gyrator: EN rises at 1 us, then a 152 us window",
+    window=152e-6,
     notes="""\
-The window holds ten decay times of the 1 nF load at its slowest corner,
-11 us by the decay bench, after the 1 nF cases have slewed back (G2). A case
+The window is ten decay times of the 1 nF load at its slowest corner, 10.9
+us at ss_hot_rcmax by the decay bench, after the 42 us that 1 nF takes to
+slew back from VDD at ss_cold_rcmax (G2). A case
 returns when the pin, X and N end within 10 mV of an instance that was never
 off, the operating point zin checks; unless every case returns, settle reads
 the whole window (R1). settle is the last time any bias branch current
 leaves its 1% band, the reference, the constant-gm loop, the cascode lines,
-every tail and sink chain and the copies' constant parts (L1), over the
-cases that start at the operating point. In the rail cases the tails and the
+every tail, fold sink and sink chain, the followers' own bias lines and the
+copies' constant parts (L1), over the cases that start at the operating
+point. In the rail cases the tails and the
 cascode lines follow X back from the rail, so those cases print their time
 and are judged by their return. idd_on is read in the last 2 us, after X
 has returned.""",
@@ -96,7 +116,8 @@ has returned.""",
         Case("tankvref", load="10p", about="10 pF at X left at VREF (L1)"),
     ] + RAIL_CASES,
     branches=bias_branches("x1", [("a_", "x2"), ("b_", "x4")],
-                           [("a_copy_source", "x3.xm7", PMOS), ("b_copy_sink", "x5.xm3", NMOS)]),
+                           [("a_copy_source", "x3.xm7", PMOS), ("b_copy_sink", "x5.xm3", NMOS)],
+                           FOLLOWER_BRANCHES),
     probes={"pin": "v(x_{case})", "x": "v(x{case}.xi)", "n": "v(x{case}.n)"},
     reference="ref_{probe}",
 )

@@ -1,8 +1,6 @@
 """Tables of the enable bench's settle figures from a signoff run, for doc/inductor.rst."""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -10,8 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import enable_bench  # noqa: E402
+import runlog  # noqa: E402
 
-NUMBER = r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?"
 RETURN_LIMIT_MV = 10
 
 
@@ -21,15 +19,10 @@ class TableError(Exception):
 
 def figure(text, name):
     """The one value printed as name = number in a run log."""
-    lines = re.findall(rf"^{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.M)
-    if len(lines) != 1:
-        raise TableError(f"{name} printed {len(lines)} times")
-    if not re.fullmatch(NUMBER, lines[0]):
-        raise TableError(f"{name} = {lines[0]!r} is not a number")
-    value = float(lines[0])
-    if not math.isfinite(value):
-        raise TableError(f"{name} = {lines[0]}")
-    return value
+    try:
+        return runlog.figures(text, [name])[name]
+    except runlog.FigureError as error:
+        raise TableError(str(error)) from None
 
 
 def corner_figures(text, block):

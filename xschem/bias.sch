@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 470 1150 0 1 {name=l185 sig_type=std_logic lab=rd}
 C {devices/lab_pin.sym} 430 1180 0 0 {name=l186 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 470 1210 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 470 1180 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 640 1180 0 0 {name=C3 model=cap_cmim w=3.5u l=3.5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 1180 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1}
 C {devices/lab_pin.sym} 640 1150 0 0 {name=l189 sig_type=std_logic lab=rd}
 C {devices/lab_pin.sym} 640 1210 0 0 {name=l190 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 870 1180 0 0 {name=M44 model=sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1}

@@ -29,33 +29,30 @@ C {devices/lab_pin.sym} 10 240 0 0 {name=l12 sig_type=std_logic lab=rdy}
 C {devices/lab_pin.sym} 10 260 0 0 {name=l13 sig_type=std_logic lab=rdyb}
 C {devices/lab_pin.sym} 10 280 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 10 300 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {buffer.sym} 490 20 0 0 {name=X2}
-C {devices/lab_pin.sym} 400 20 0 0 {name=l16 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 400 40 0 0 {name=l17 sig_type=std_logic lab=y}
+C {follower.sym} 510 20 0 0 {name=X2}
+C {devices/lab_pin.sym} 400 20 0 0 {name=l16 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 400 40 0 0 {name=l17 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 400 60 0 0 {name=l18 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 400 80 0 0 {name=l19 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 400 100 0 0 {name=l20 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 400 120 0 0 {name=l21 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 400 140 0 0 {name=l22 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 400 160 0 0 {name=l23 sig_type=std_logic lab=gref}
-C {devices/lab_pin.sym} 400 180 0 0 {name=l24 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l25 sig_type=std_logic lab=ncas1}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l26 sig_type=std_logic lab=pcas1}
-C {devices/lab_pin.sym} 400 240 0 0 {name=l27 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 400 260 0 0 {name=l28 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 400 280 0 0 {name=l29 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 400 300 0 0 {name=l30 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 400 320 0 0 {name=l31 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 400 340 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 360 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 80 0 0 {name=l19 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 400 100 0 0 {name=l20 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 400 120 0 0 {name=l21 sig_type=std_logic lab=gref}
+C {devices/lab_pin.sym} 400 140 0 0 {name=l22 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 400 160 0 0 {name=l23 sig_type=std_logic lab=pcas1}
+C {devices/lab_pin.sym} 400 180 0 0 {name=l24 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l25 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l26 sig_type=std_logic lab=qn}
+C {devices/lab_pin.sym} 400 240 0 0 {name=l27 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 400 260 0 0 {name=l28 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 400 280 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {copy_plus.sym} 910 20 0 0 {name=X3}
-C {devices/lab_pin.sym} 790 20 0 0 {name=l34 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 790 40 0 0 {name=l35 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 790 60 0 0 {name=l36 sig_type=std_logic lab=ncasr}
-C {devices/lab_pin.sym} 790 80 0 0 {name=l37 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 790 100 0 0 {name=l38 sig_type=std_logic lab=pcasr}
-C {devices/lab_pin.sym} 790 120 0 0 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 790 140 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 790 20 0 0 {name=l31 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 790 40 0 0 {name=l32 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 790 60 0 0 {name=l33 sig_type=std_logic lab=ncasr}
+C {devices/lab_pin.sym} 790 80 0 0 {name=l34 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 790 100 0 0 {name=l35 sig_type=std_logic lab=pcasr}
+C {devices/lab_pin.sym} 790 120 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 790 140 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1180 40 0 0 {name=C1 model=cap_cmim w=6.5u l=6.5u m=1}
-C {devices/lab_pin.sym} 1180 10 0 0 {name=l41 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1180 70 0 0 {name=l42 sig_type=std_logic lab=qp}
+C {devices/lab_pin.sym} 1180 10 0 0 {name=l38 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 1180 70 0 0 {name=l39 sig_type=std_logic lab=qp}

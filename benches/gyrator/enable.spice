@@ -1,16 +1,18 @@
-Enable of the gyrator: EN rises at 1 us, then a 200 us window
+Enable of the gyrator: EN rises at 1 us, then a 152 us window
 * Written by tools/enable_bench.py; edit its tables, not this file.
 
 * One instance a case, each under its comment. Each pull falls with EN's
 * edge to exactly zero.
-* The window holds ten decay times of the 1 nF load at its slowest corner,
-* 11 us by the decay bench, after the 1 nF cases have slewed back (G2). A case
+* The window is ten decay times of the 1 nF load at its slowest corner, 10.9
+* us at ss_hot_rcmax by the decay bench, after the 42 us that 1 nF takes to
+* slew back from VDD at ss_cold_rcmax (G2). A case
 * returns when the pin, X and N end within 10 mV of an instance that was never
 * off, the operating point zin checks; unless every case returns, settle reads
 * the whole window (R1). settle is the last time any bias branch current
 * leaves its 1% band, the reference, the constant-gm loop, the cascode lines,
-* every tail and sink chain and the copies' constant parts (L1), over the
-* cases that start at the operating point. In the rail cases the tails and the
+* every tail, fold sink and sink chain, the followers' own bias lines and the
+* copies' constant parts (L1), over the cases that start at the operating
+* point. In the rail cases the tails and the
 * cascode lines follow X back from the rail, so those cases print their time
 * and are judged by their return. idd_on is read in the last 2 us, after X
 * has returned.
@@ -81,8 +83,8 @@ b_lflo x_lflo 0 i = 0.01 * v(low) / {vdd} * v(x_lflo)
 .control
 * bias branches and the device that carries each
 set cases = ( open nhi nlo tankvref tankhi tanklo lfhi lflo )
-set branches = ( reference pmos_line ncas pcas ncas1 pcas1 loop loop_diode ncasr pcasr a_tail_1 a_tail_2 a_sink a_chain_p a_chain_n b_tail_1 b_tail_2 b_sink b_chain_p b_chain_n a_copy_source b_copy_sink )
-set devices = ( x1.xm4.nsg13_lv_nmos x1.xm7.nsg13_lv_pmos x1.xm10.nsg13_lv_nmos x1.xm13.nsg13_lv_pmos x1.xm17.nsg13_lv_nmos x1.xm20.nsg13_lv_pmos x1.xm23.nsg13_lv_nmos x1.xm22.nsg13_lv_nmos x1.xm50.nsg13_lv_nmos x1.xm54.nsg13_lv_pmos x2.xm5.nsg13_lv_nmos x2.xm6.nsg13_lv_nmos x2.xm17.nsg13_lv_nmos x2.xm20.nsg13_lv_pmos x2.xm22.nsg13_lv_nmos x4.xm5.nsg13_lv_nmos x4.xm6.nsg13_lv_nmos x4.xm17.nsg13_lv_nmos x4.xm20.nsg13_lv_pmos x4.xm22.nsg13_lv_nmos x3.xm7.nsg13_lv_pmos x5.xm3.nsg13_lv_nmos )
+set branches = ( reference pmos_line ncas pcas ncas1 pcas1 loop loop_diode ncasr pcasr a_tail_n a_tail_p a_fold_1 a_fold_2 a_tail_p_line a_fold_cascode a_clamp_line a_sink a_chain_p a_chain_n b_tail_n b_tail_p b_fold_1 b_fold_2 b_tail_p_line b_fold_cascode b_clamp_line b_sink b_chain_p b_chain_n a_copy_source b_copy_sink )
+set devices = ( x1.xm4.nsg13_lv_nmos x1.xm7.nsg13_lv_pmos x1.xm10.nsg13_lv_nmos x1.xm13.nsg13_lv_pmos x1.xm17.nsg13_lv_nmos x1.xm20.nsg13_lv_pmos x1.xm23.nsg13_lv_nmos x1.xm22.nsg13_lv_nmos x1.xm50.nsg13_lv_nmos x1.xm54.nsg13_lv_pmos x2.xm5.nsg13_lv_nmos x2.xm6.nsg13_lv_pmos x2.xm25.nsg13_lv_nmos x2.xm26.nsg13_lv_nmos x2.xm27.nsg13_lv_nmos x2.xm31.nsg13_lv_pmos x2.xm36.nsg13_lv_nmos x2.xm17.nsg13_lv_nmos x2.xm20.nsg13_lv_pmos x2.xm22.nsg13_lv_nmos x4.xm5.nsg13_lv_nmos x4.xm6.nsg13_lv_pmos x4.xm25.nsg13_lv_nmos x4.xm26.nsg13_lv_nmos x4.xm27.nsg13_lv_nmos x4.xm31.nsg13_lv_pmos x4.xm36.nsg13_lv_nmos x4.xm17.nsg13_lv_nmos x4.xm20.nsg13_lv_pmos x4.xm22.nsg13_lv_nmos x3.xm7.nsg13_lv_pmos x5.xm3.nsg13_lv_nmos )
 save v(x_ref) v(xref.xi) v(xref.n)
 foreach c $cases
   save v(x_{$c}) v(x{$c}.xi) v(x{$c}.n) i(vdd_{$c})
@@ -91,22 +93,22 @@ foreach c $cases
   end
 end
 
-tran 20n 201u 0 100n
+tran 20n 153u 0 100n
 
 * operating point from the reference
-meas tran ref_pin find v(x_ref) at=201u
-meas tran ref_x find v(xref.xi) at=201u
-meas tran ref_n find v(xref.n) at=201u
+meas tran ref_pin find v(x_ref) at=153u
+meas tran ref_x find v(xref.xi) at=153u
+meas tran ref_n find v(xref.n) at=153u
 
 * return of each probed node at the window's end, in mV, and the supply
 foreach c $cases
-  meas tran {$c}_pin_end find v(x_{$c}) at=201u
-  meas tran {$c}_x_end find v(x{$c}.xi) at=201u
-  meas tran {$c}_n_end find v(x{$c}.n) at=201u
+  meas tran {$c}_pin_end find v(x_{$c}) at=153u
+  meas tran {$c}_x_end find v(x{$c}.xi) at=153u
+  meas tran {$c}_n_end find v(x{$c}.n) at=153u
   let {$c}_return_0 = ((abs({$c}_pin_end - ref_pin)) + (abs({$c}_x_end - ref_x)) + abs((abs({$c}_pin_end - ref_pin)) - (abs({$c}_x_end - ref_x)))) / 2
   let {$c}_return = (({$c}_return_0) + (abs({$c}_n_end - ref_n)) + abs(({$c}_return_0) - (abs({$c}_n_end - ref_n)))) / 2
   let {$c}_return_mv = 1e3 * {$c}_return
-  meas tran {$c}_idd_on avg i(vdd_{$c}) from=199u to=201u
+  meas tran {$c}_idd_on avg i(vdd_{$c}) from=151u to=153u
   meas tran {$c}_idd_off find i(vdd_{$c}) at=0.9u
   let {$c}_idd_on_ua = -1e6 * {$c}_idd_on
   let {$c}_idd_off_ua = -1e6 * {$c}_idd_off
@@ -127,13 +129,13 @@ foreach c $quiet
   let last = 0
   set slowest = none
   foreach b $branches
-    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=199u to=201u
+    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=151u to=153u
     let {$c}_{$b}_band = abs(i_{$c}_{$b} - {$c}_{$b}_final) - 0.01 * abs({$c}_{$b}_final)
     meas tran {$c}_{$b}_settled when {$c}_{$b}_band=0 cross=last
     let settled = {$c}_{$b}_settled
     let band_end = {$c}_{$b}_band[length({$c}_{$b}_band) - 1]
     if band_end > 0
-      let settled = 0.000201
+      let settled = 0.000153
     end
     let value = 1e6 * (settled - 1e-06)
     echo {$c}_{$b}_settle_us = $&value
@@ -160,13 +162,13 @@ foreach c $rail
   let last = 0
   set slowest = none
   foreach b $branches
-    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=199u to=201u
+    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=151u to=153u
     let {$c}_{$b}_band = abs(i_{$c}_{$b} - {$c}_{$b}_final) - 0.01 * abs({$c}_{$b}_final)
     meas tran {$c}_{$b}_settled when {$c}_{$b}_band=0 cross=last
     let settled = {$c}_{$b}_settled
     let band_end = {$c}_{$b}_band[length({$c}_{$b}_band) - 1]
     if band_end > 0
-      let settled = 0.000201
+      let settled = 0.000153
     end
     let value = 1e6 * (settled - 1e-06)
     echo {$c}_{$b}_settle_us = $&value
@@ -205,7 +207,7 @@ foreach c $cases
 end
 let settle_us = settle_worst_us
 if return_worst_mv > 10
-  let settle_us = 200
+  let settle_us = 152
 end
 print open_return_mv nhi_return_mv nlo_return_mv tankvref_return_mv tankhi_return_mv tanklo_return_mv lfhi_return_mv lflo_return_mv
 print return_worst_mv settle_worst_us settle_us idd_on_ua idd_off_ua

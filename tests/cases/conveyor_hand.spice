@@ -1,6 +1,7 @@
 Conveyor figures for the hand calculations, one form at tt
 * The test fills in the braces: the netlist, the form, its alpha and beta
-* as benches/conveyor.spice takes them, and the copy devices' lets.
+* as its conveyor bench takes them, its buffer in the loop, and the copy
+* devices' lets.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -27,9 +28,9 @@ xrcopy1 x_copy m_copy 0 rppd w=1u l=38.65u b=0
 xrcopy2 m_copy vref 0 rppd w=1u l=38.65u b=0
 vz_copy z_copy 0 dc 0.6 ac 1
 
-* buffer loop broken at the feedback input, bias and buffer alone
+* the form's buffer loop broken at the feedback input, bias and buffer alone
 xbias en enb nb gref pb ncas pcas ncas1 pcas1 ncasr pcasr rdy rdyb vdd 0 bias
-xbuffer vref vref fb x_loop a vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd 0 buffer
+{loop}
 xrloop1 x_loop m_loop 0 rppd w=1u l=38.65u b=0
 xrloop2 m_loop vref 0 rppd w=1u l=38.65u b=0
 cx_loop x_loop 0 50f

@@ -1,6 +1,7 @@
 Capacitance of the specified conveyor at Z, at tt
 * The test fills in the netlist. Y at VREF and X into 20 kOhm of rppd to
-* VREF, as benches/conveyor.spice measures the copy's output conductance.
+* VREF, as benches/miccii/conveyor.spice measures the copy's output
+* conductance.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

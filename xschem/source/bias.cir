@@ -51,7 +51,7 @@ M40 r en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 M41 ds pb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1
 M42 rd r ds vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 M43 rd r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-C3 rd vss cap_cmim w=3.5u l=3.5u
+C3 rd vss cap_cmim w=5u l=5u
 M44 rdyb rd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 M45 rdyb rd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 M46 rdy rdyb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

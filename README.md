@@ -11,7 +11,9 @@ A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2
 | `make headroom` | prints VDS - VDSAT of every conveyor device at the extreme corners |
 | `make benches` | writes both enable benches from the case and branch tables in tools/enable_bench.py |
 | `make attempts` | applies each recorded attempt to stabilise the specified block to a copy of the tree and runs its ringdown bench |
-| `make wake-attempts` | the same for the recorded attempts against the gyrator's limit cycle with 10 pF at X, with its wake bench |
+| `make wake-attempts` | the same for the recorded attempts against the gyrator's limit cycle with 10 pF at X and after an overload, with its wake bench |
+| `make wake-study` | runs the gyrator's wake study at every corner, EN rising from four precharges of X and EN dropped in a ring with each load, and prints which cases return |
+| `make latch-check` | runs the gyrator's ringdown bench at tt alone and fails when ring_op is missed, the check of the planted latching fault |
 | `make draw SEED=N` | draws random accepted primitive sizes and runs drc, lvs and pex on them, a score only |
 
 CI runs `.ci/run`, which installs what the build uses and calls `make test`.
