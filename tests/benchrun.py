@@ -48,6 +48,14 @@ def schematic_log(config, bench):
     return tt_log(config, bench, schematic=True, out=tempfile.mkdtemp(prefix=f"{bench}_tt_"))
 
 
+def ngspice_output(deck, folder):
+    """Everything a deck prints, errors included, for tests that judge the errors themselves."""
+    (folder / "deck.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    return result.stdout + result.stderr
+
+
 def ngspice(deck, folder, kit=False):
     """Prints of a deck as name = number, with the kit's models when kit is set."""
     (folder / "deck.spice").write_text(deck)

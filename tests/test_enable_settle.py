@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import enable_bench  # noqa: E402
-from benchrun import figures  # noqa: E402
+from benchrun import figures, ngspice_output  # noqa: E402
 
 END = 21e-6
 FINAL = 5.0
@@ -55,10 +55,7 @@ def run(tmp_path, shapes, quiet, rail, leave_out=()):
                 lines.append(f"let i_{case}_{branch} = v(n_{case}_{branch})")
     lines += enable_bench.settle_lines(quiet, rail, END)
     lines += ["print settle_worst_us", ".endc", ".end"]
-    (tmp_path / "deck.spice").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    return result.stdout + result.stderr
+    return ngspice_output("\n".join(lines) + "\n", tmp_path)
 
 
 def settle(output, names):

@@ -1,7 +1,6 @@
 """The ringdown bench's final shift and overload check, run on waveforms whose answer is known."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 
-from benchrun import figures  # noqa: E402
+from benchrun import figures, ngspice_output  # noqa: E402
 
 DECK = ROOT / "benches" / "gyrator" / "ringdown.spice"
 CASES = ["lf", "lf_hi", "lf_lo", "tank", "tank_hi", "tank_lo", "open", "open_hi", "open_lo"]
@@ -100,10 +99,7 @@ def run(tmp_path, shapes=None, leave_out=(), stop_at=None):
     if stop_at:
         lines += [f"bstop nstop 0 i = time > {stop_at:g} ? v(nstop) * v(nstop) + 1 : v(nstop)", "rstop nstop 0 1k"]
     lines += re.search(r"^\.control$.*?^\.endc$", text, re.M | re.S)[0].splitlines() + [".end"]
-    (tmp_path / "deck.spice").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    return result.stdout + result.stderr
+    return ngspice_output("\n".join(lines) + "\n", tmp_path)
 
 
 def measured(output, names):

@@ -1,4 +1,4 @@
-"""Figures printed in a run log as name = number."""
+"""Figures printed in a run log as name = number, and the tables made of them."""
 
 import math
 import re
@@ -24,3 +24,12 @@ def figures(text, names):
             raise FigureError(f"{name} = {lines[0]}")
         values[name] = value
     return values
+
+
+def rst_table(header, rows):
+    """A reStructuredText simple table with each column as wide as its widest cell."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])

@@ -62,14 +62,6 @@ def read_run(folder, block):
     return {log.parent.name: corner_figures(log.read_text(), block) for log in logs}
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
-
-
 def corner_table(by_corner, block):
     rows = []
     for corner, figures in by_corner.items():
@@ -80,7 +72,7 @@ def corner_table(by_corner, block):
         missing = [name for name in figures["return_mv"] if name not in returned]
         rows.append([corner, f"{time:.3f}", f"{branch} ({case})", f"{figures['settle_us']:g}",
                      "all" if not missing else "all but " + ", ".join(missing)])
-    return rst_table(["corner", "slowest (us)", "branch (case)", "settle_us", "cases that return"], rows)
+    return runlog.rst_table(["corner", "slowest (us)", "branch (case)", "settle_us", "cases that return"], rows)
 
 
 def branch_table(by_corner, block, count):
@@ -88,7 +80,7 @@ def branch_table(by_corner, block, count):
     rows = []
     for branch, _, _ in block.branches:
         rows.append([branch] + [f"{slowest(by_corner[corner], block)[branch][0]:.3f}" for corner in corners])
-    return rst_table(["branch"] + corners, rows)
+    return runlog.rst_table(["branch"] + corners, rows)
 
 
 def main():

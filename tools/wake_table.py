@@ -77,20 +77,12 @@ def case_label(key):
     return label(wake_bench.LOADS_BY_BENCH[bench], case)
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
-
-
 def corner_table(by_corner):
     rows = []
     for corner, figures in by_corner.items():
         count = sum(returns(*value) for value in figures.values())
         rows.append([corner, f"{count} of {len(figures)}"])
-    return rst_table(["corner", "cases that return"], rows)
+    return runlog.rst_table(["corner", "cases that return"], rows)
 
 
 def miss_table(by_corner):
@@ -98,7 +90,7 @@ def miss_table(by_corner):
             for corner, figures in by_corner.items() for key, (pp, offset) in figures.items() if not returns(pp, offset)]
     if not rows:
         return "Every case returns at every corner."
-    return rst_table(["corner", "case that does not return", "peak-to-peak (mV)", "offset (mV)"], rows)
+    return runlog.rst_table(["corner", "case that does not return", "peak-to-peak (mV)", "offset (mV)"], rows)
 
 
 def greatest(by_corner, key, index):
@@ -115,7 +107,7 @@ def case_table(by_corner):
         offset_corner, offset = greatest(by_corner, key, 1)
         rows.append([case_label(key), f"{count} of {len(by_corner)}", f"{pp:.2f} ({pp_corner})",
                      f"{offset:.2f} ({offset_corner})"])
-    return rst_table(["case", "corners where it returns", "largest peak-to-peak (mV)", "largest offset (mV)"], rows)
+    return runlog.rst_table(["case", "corners where it returns", "largest peak-to-peak (mV)", "largest offset (mV)"], rows)
 
 
 def main():
