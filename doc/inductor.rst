@@ -125,7 +125,7 @@ passive, on the other hand, moved from 89.66 to 86.53 deg, which we put down to 
 
 The planted latching case, tests/faults/conveyor_b_sign_reversed.patch, gives B the copy that pulls from X, so the loop turns positive.
 A block latched this way is latched already at its DC operating point, where a kick shows no departure, so the ringdown bench holds N through 1 mS at the voltage that two secant steps find to carry no current, and releases it as the kick enters X.
-The fault latches at every corner, so its [[fault]] runs the ringdown bench at tt alone through ``make latch-check``, which must report ring_op missed; in ``signoff run signoff/inductor.toml --only faults`` on this tree the patched copy missed it and the clean copy met it.
+It latched at all 13 corners in the sign-off runs of earlier trees, so its [[fault]] now runs the ringdown bench at tt alone through ``make latch-check``, which must report ring_op missed; in ``signoff run signoff/inductor.toml --only faults`` on this tree the patched copy missed it and the clean copy met it.
 
 Start-up
 --------

@@ -13,7 +13,7 @@ import wake_bench  # noqa: E402
 
 RETURN_LIMIT_MV = 10
 RULE = (f"A case returns when the pin's peak-to-peak over the last part of its window is at most {RETURN_LIMIT_MV} mV "
-        f"and the midpoint of that range is within {RETURN_LIMIT_MV} mV of the reference's, an instance on from the start.")
+        f"and the midpoint of that range is within {RETURN_LIMIT_MV} mV of the reference's, an instance whose EN rises over the first 0.1 us.")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", re.I | re.M)
 
 
