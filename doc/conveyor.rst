@@ -662,7 +662,7 @@ They are stretch rows and gate nothing, and the blocks' own rows show what each 
   B met the 5 MHz budget with the buffer, at 2.97 deg, so the follower lost it too.
   The MICCII- spreads from -1.08 to 0.63 deg at 1 MHz and from -5.2 to 3.5 deg at 5 MHz, because its cancelling capacitor is small and its 5:11 mirror's lag moves with temperature.
 - Beta bandwidth, 45 MHz.
-  The follower now meets it, 82 MHz or more, and the MICCII- reaches 38 MHz at ff_hot_rcmax.
+  The follower now meets it, 81.6 MHz or more, and the MICCII- reaches 38 MHz at ff_hot_rcmax.
 - Output conductance of A's copy into N, 0.15 uS.
   It is 0.20 to 0.27 uS.
   Its NMOS cascode works in weak inversion at 12 uA, where gm/gds of these devices is about 20, and the PMOS source adds a third.
