@@ -281,9 +281,9 @@ tools/wake_bench.py writes its four decks, one for each load, and tools/wake_tab
 A case returns when the pin's peak-to-peak over the last part of its window is at most 10 mV and the middle of that range is within 10 mV of a reference instance's, whose EN rises over the first 0.1 us.
 In its run on this tree every case returned at every corner.
 
-==================  ========================  =========================  =====================
+==================  ========================  =========================  ====================
 case                corners where it returns  largest peak-to-peak (mV)  largest offset (mV)
-==================  ========================  =========================  =====================
+==================  ========================  =========================  ====================
 X open from 0 V     13 of 13                  0.00 (ff_cold_rcmax)       0.00 (fs_cold)
 X open from 0.3 V   13 of 13                  0.00 (fs_cold)             0.00 (ff_cold_rcmax)
 X open from 0.9 V   13 of 13                  0.00 (fs_cold)             0.00 (ff_cold_rcmax)
@@ -293,19 +293,19 @@ X open from 1.2 V   13 of 13                  0.00 (fs_cold)             0.00 (f
 10 pF from 0.9 V    13 of 13                  0.00 (ss_hot_rcmax)        0.00 (ss_hot_rcmax)
 10 pF from 1.2 V    13 of 13                  0.00 (ss_hot_rcmax)        0.00 (sf_hot)
 10 pF, EN dropped   13 of 13                  0.00 (sf_hot)              0.00 (fs_hot)
-100 pF from 0 V     13 of 13                  0.00 (ff_hot_rcmax)        -0.00 (ff_hot_rcmax)
-100 pF from 0.3 V   13 of 13                  0.00 (ff_hot_rcmax)        -0.00 (ff_hot_rcmax)
-100 pF from 0.9 V   13 of 13                  0.00 (ff_hot_rcmax)        -0.00 (ff_hot_rcmax)
-100 pF from 1.2 V   13 of 13                  0.00 (ss_hot_rcmax)        -0.00 (ff_hot_rcmax)
+100 pF from 0 V     13 of 13                  0.00 (fs_cold)             0.00 (fs_cold)
+100 pF from 0.3 V   13 of 13                  0.00 (fs_cold)             0.00 (fs_cold)
+100 pF from 0.9 V   13 of 13                  0.00 (fs_cold)             0.00 (fs_cold)
+100 pF from 1.2 V   13 of 13                  0.00 (fs_cold)             0.00 (fs_cold)
 100 pF, EN dropped  13 of 13                  0.00 (fs_cold)             0.00 (fs_cold)
-1 nF from 0 V       13 of 13                  0.00 (ss_hot_rcmax)        -0.00 (ss_cold_rcmax)
-1 nF from 0.3 V     13 of 13                  0.00 (ss_hot_rcmax)        0.00 (ff_cold_rcmax)
-1 nF from 0.9 V     13 of 13                  0.00 (ss_hot_rcmax)        -0.00 (ss_hot_rcmax)
-1 nF from 1.2 V     13 of 13                  0.02 (ss_hot_rcmax)        0.00 (ss_cold_rcmax)
-1 nF, EN dropped    13 of 13                  0.00 (ss_hot_rcmax)        0.00 (ff_cold_rcmax)
-==================  ========================  =========================  =====================
+1 nF from 0 V       13 of 13                  0.00 (ff_cold_rcmax)       -0.00 (ff_hot_rcmax)
+1 nF from 0.3 V     13 of 13                  0.00 (ff_cold_rcmax)       0.00 (ff_cold_rcmax)
+1 nF from 0.9 V     13 of 13                  0.00 (ss_hot_rcmax)        -0.00 (ff_hot_rcmax)
+1 nF from 1.2 V     13 of 13                  0.00 (ss_hot_rcmax)        0.00 (fs_cold)
+1 nF, EN dropped    13 of 13                  0.00 (ss_hot_rcmax)        -0.00 (ff_hot_rcmax)
+==================  ========================  =========================  ====================
 
-The run took 43.9 CPU-minutes, 6 minutes on this machine's eight cores.
+The run took 45.9 CPU-minutes, 6 minutes on this machine's eight cores, with the 100 pF and 1 nF windows at 152 us after the last rise of EN, as the enable bench's.
 
 Against the model
 -----------------

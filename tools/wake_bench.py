@@ -49,14 +49,15 @@ class Load:
 # In probe decks at tt, not kept, X open returned within 0.5 us of EN from
 # every precharge, so it has no ring to drop EN in, and with 100 pF the ring
 # still held 42 mV peak to peak 45 us after EN. So 100 pF gets the window of
-# 1 nF, ten of the slowest decay times, 11.2 us, and the slew. The judged part
-# holds more than one period of each ring, 5.6 us with 1 nF. Each drop falls
-# where the 0.9 V case of its load still rang or slewed at tt.
+# 1 nF, as the enable bench's: ten decay times at the slowest corner, 10.9 us
+# at ss_hot_rcmax, and the 42 us slew from VDD at ss_cold_rcmax. The judged
+# part holds more than one period of each ring, 5.6 us with 1 nF. Each drop
+# falls where the 0.9 V case of its load still rang or slewed at tt.
 LOADS = [
     Load("open", "", "X open", window=20000, last=5000, step="5n"),
     Load("10p", "10p", "10 pF", window=30000, last=5000, step="20n", drop=5000),
-    Load("100p", "100p", "100 pF", window=120000, last=10000, step="40n", drop=10000),
-    Load("1n", "1n", "1 nF", window=120000, last=10000, step="100n", drop=12000),
+    Load("100p", "100p", "100 pF", window=152000, last=10000, step="40n", drop=10000),
+    Load("1n", "1n", "1 nF", window=152000, last=10000, step="100n", drop=12000),
 ]
 
 LOADS_BY_BENCH = {load.bench: load for load in LOADS}

@@ -57,11 +57,11 @@ b_dropped x_dropped 0 i = 0.01 * v(low) / {vdd} * (v(x_dropped) - 0.9)
 
 .control
 save v(x_ref) v(x_from_0v) v(x_from_0v3) v(x_from_0v9) v(x_from_1v2) v(x_dropped)
-tran 5n 132.6u 0 100n
+tran 5n 164.6u 0 100n
 
 * the reference's range over the last part
-meas tran ref_max max v(x_ref) from=122.6u to=132.6u
-meas tran ref_min min v(x_ref) from=122.6u to=132.6u
+meas tran ref_max max v(x_ref) from=154.6u to=164.6u
+meas tran ref_min min v(x_ref) from=154.6u to=164.6u
 let ref_middle = (ref_max + ref_min) / 2
 let ref_pp_mv = 1e3 * (ref_max - ref_min)
 print ref_pp_mv
@@ -69,8 +69,8 @@ print ref_pp_mv
 * each pin's range over the last part, and its centre from the reference's
 set cases = ( from_0v from_0v3 from_0v9 from_1v2 dropped )
 foreach c $cases
-  meas tran {$c}_max max v(x_{$c}) from=122.6u to=132.6u
-  meas tran {$c}_min min v(x_{$c}) from=122.6u to=132.6u
+  meas tran {$c}_max max v(x_{$c}) from=154.6u to=164.6u
+  meas tran {$c}_min min v(x_{$c}) from=154.6u to=164.6u
   let {$c}_pp_mv = 1e3 * ({$c}_max - {$c}_min)
   let {$c}_offset_mv = 1e3 * (({$c}_max + {$c}_min) / 2 - ref_middle)
   print {$c}_pp_mv {$c}_offset_mv
