@@ -7,7 +7,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all layout benches draw attempts wake-attempts wake-study latch-check check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
+.PHONY: all layout cells pictures benches draw attempts wake-attempts wake-study latch-check check-rings signoff signoff-primitives signoff-inductor signoff-miccii test test-own clean
 
 all: signoff
 
@@ -26,6 +26,25 @@ build/samples.done: lib/*.tcl lib/extblock.py $(LAYOUT_SCRIPTS)
 	done
 	for gds in build/gds/*.gds; do $(PYTHON_EXE) lib/extblock.py $$gds $$gds || exit 1; done
 	touch $@
+
+# Cells of the specified block, drawn from the primitive library against
+# their cell descriptions
+
+MICCII_CELLS = capacitor miccii_resistors bias buffer copy_miccii conveyor_miccii
+
+cells: build/miccii.done
+
+build/miccii.done: lib/*.tcl lib/extblock.py layout/miccii.tcl $(wildcard xschem/source/*.cir)
+	mkdir -p build/mag build/gds build/netlist
+	$(MAGIC) layout/miccii.tcl > build/miccii.out 2>&1 || { tail -40 build/miccii.out; exit 1; }
+	for cell in $(MICCII_CELLS); do $(PYTHON_EXE) lib/extblock.py build/gds/$$cell.gds build/gds/$$cell.gds || exit 1; done
+	touch $@
+
+# Pictures of the cells for doc/layout.rst
+
+pictures: cells
+	mkdir -p doc/pictures
+	for cell in $(MICCII_CELLS); do $(PYTHON_EXE) tools/picture.py build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
 
 # Enable benches, written from the tables in tools/enable_bench.py
 
@@ -102,12 +121,13 @@ latch-check: netlists
 	elif grep -q '^row ring_op, missed on the schematic' build/latch_check.out; then echo "ring_op missed at tt"; exit 1; \
 	else tail -n 20 build/latch_check.out; echo "latch check: ring_op was not judged"; exit 2; fi
 
-# Our ring enclosure check on every sample cell
+# Our ring enclosure check on every sample cell and every cell of the
+# specified block
 
-SAMPLE_GDS = $(filter-out %_ring.gds %_core.gds %_hierarchy.gds build/gds/draw_%,$(wildcard build/gds/*.gds))
+SAMPLE_GDS = $(filter-out %_ring.gds %_core.gds %_hierarchy.gds build/gds/draw_% $(MICCII_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 
-check-rings: layout
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/check_rings.py $(SAMPLE_GDS)
+check-rings: layout cells
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tools/check_rings.py $(SAMPLE_GDS) $(MICCII_CELLS:%=build/gds/%.gds)
 
 # Sign-off
 
@@ -119,7 +139,7 @@ signoff-primitives: layout
 signoff-inductor: layout netlists
 	signoff run signoff/inductor.toml
 
-signoff-miccii: layout netlists
+signoff-miccii: layout cells netlists
 	signoff run signoff/miccii_inductor.toml
 
 # Own tests, then everything

@@ -311,10 +311,10 @@ In a trial that is not kept, an 8 um single finger carried 8% less current per w
      - nmos
      - 4.36/1, 4.36/2
      - constant sink and cascode
-   * - copy_miccii M1, M2
+   * - buffer M25, M26
      - pmos
      - 8/0.5, 8/1, 5 fingers
-     - replica and cascode
+     - the copy's replica and cascode, drawn in one mirror with the output device (doc/layout.rst)
    * - copy_miccii M3, M4
      - nmos
      - 12/3 over 8/2, 5 fingers
@@ -430,8 +430,8 @@ buffer M19           486       486       500       500       532       532      
 buffer M20           300       300       423       423       221       221       330       330
 buffer M21           607       607       604       604       649       649       691       691
 buffer M22           173       173       316       316        94        94       222       222
-copy_miccii M1        19        19         6         6        73        73        48        48
-copy_miccii M2       402       402       471       471       373       373       517       517
+buffer M25            19        19         6         6        73        73        48        48
+buffer M26           402       402       471       471       373       373       517       517
 copy_miccii M3  **-122**  **-122**       109       109  **-208**  **-208**        29        29
 copy_miccii M4        45        45        53        53         7         7        47        47
 copy_miccii M5       -39       256       132       429       -85       208       138       435
@@ -670,7 +670,7 @@ They are stretch rows and gate nothing, and the blocks' own rows show what each 
 - Rx, 50 Ohm.
   In the follower it is 14 Ohm at ff_cold_rcmin and up to 81 Ohm at ff_hot_rcmax, where the loop gain with X unloaded is lowest, and in the buffer up to 238 Ohm there.
   In the gyrator it adds at most 0.4% to R1 and R2.
-  In the specified block it asks for a pin resistor of 2 Rx/(2 alpha - 1), about 400 Ohm at ff_hot_rcmax, against the 100 Ohm drawn.
+  In the specified block it sets the pin resistor (The specified block's pin resistor, below).
 - Input capacitance at Y, 100 fF.
   Form B reaches 106 fF at ff_hot_rcmax, most of it its 6.5 um cancelling capacitor, with the follower's PMOS pair adding a few fF.
 - Supply with EN low, 1 uA.
@@ -682,8 +682,32 @@ They are stretch rows and gate nothing, and the blocks' own rows show what each 
   The low end is 0.355 to 0.395 V, the class-A sink's floor into R1, and the high end 0.97 to 1.06 V, below 1.0 V at five hot corners.
   The gyrator returns from every state all the same (doc/inductor.rst, Large signals).
 
-The inverting buffer into 10 pF behind the 100 Ohm pin resistor keeps only 11.3 to 21.5 deg of phase margin (design review finding 13).
+The inverting buffer into 10 pF behind the block's pin resistor keeps only 12.6 to 22.2 deg of phase margin (design review finding 13, ``signoff sim signoff/miccii_inductor.toml conveyor --schematic``).
 That load belongs to the specified block, whose stability study expects it unstable, and we have not tried to widen it here.
+
+The specified block's pin resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer's Rx gives Zin(0) = Rpin - Rx/(2 alpha - 1), so the pin resistor Rpin must exceed Rx/(2 alpha - 1) at every corner, and passive is lost where it does not.
+Where passive is missed, the zin bench finds its largest phase at the 100 kHz end of the band.
+Rx is largest at ff_hot_rcmax, 238 Ohm (``signoff sim signoff/miccii_inductor.toml conveyor --schematic``), where Rx/(2 alpha - 1) is 199 Ohm with the zin bench's alpha of 1.098.
+At the cold rcmin corners the same resistor sets the phase row at 100 kHz, where omega Lp is only about 320 Ohm.
+So the design review's factor of 2 over Rx/(2 alpha - 1) is out of reach, and we draw R6 near the middle of the window between passive and phase, one rppd 2 um wide and 1.32 um long, 205.6 Ohm at tt.
+The table gives the tries, each from ``signoff sim signoff/miccii_inductor.toml zin --schematic --samples 0`` with R6 of that length and 2 um wide.
+
+==========  ============  ==========================  ==========================  ===========================
+R6 length   R6 at tt      passive, worst (corner)     phase, worst (corner)       ql, worst (corner)
+==========  ============  ==========================  ==========================  ===========================
+0.84 um     95.8 Ohm      98.90 deg (ff_hot_rcmax)    71.52 deg (ss_cold_rcmax)   11.96 (ss_cold_rcmax)
+1.0 um      164.2 Ohm     92.10 deg (ff_hot_rcmax)    67.75 deg (ff_cold_rcmin)   10.35 (ss_cold_rcmax)
+1.32 um     205.6 Ohm     88.47 deg (ff_hot_rcmax)    62.46 deg (ff_cold_rcmin)   9.57 (ss_cold_rcmax)
+1.6 um      241.8 Ohm     87.35 deg (ff_hot_rcmax)    58.21 deg (ff_cold_rcmin)   8.98 (ss_cold_rcmax)
+2.55 um     364.5 Ohm     85.20 deg (ff_hot_rcmin)    46.37 deg (ff_cold_rcmin)   7.07 (ss_cold_rcmin)
+==========  ============  ==========================  ==========================  ===========================
+
+The first row is the resistor drawn before, 3 um wide, and the last gives twice Rx/(2 alpha - 1) at ff_hot_rcmax.
+R6 at tt is read from a one-line ngspice deck, 1 mA into the rppd alone.
+With R6 1.30 um or 1.35 um long, the ringdown bench stopped with "timestep too small" at tt (``signoff sim signoff/miccii_inductor.toml ringdown --schematic --corner tt``), and at 1.32 um it runs at all 13 corners.
 
 Hand checks
 -----------

@@ -35,7 +35,8 @@ Where that test comes with a later part of the work, the last column says "not b
      - A series rppd resistor of at least 2 Rx/(2 alpha - 1) at the pin.
        New rows passive (phase at most 90 deg) and ring_lf.
      - Zin row passive and ringdown row ring_lf of signoff/miccii_inductor.toml.
-       On the schematic passive is missed at 4 corners, 98.9 deg at ff_hot_rcmax, where the conveyor's Rx reaches 237 Ohm (doc/conveyor.rst), so the 100 Ohm pin resistor is short of 2 Rx/(2 alpha - 1) there.
+       On the schematic passive is met at every corner with a pin resistor of 205.6 Ohm at tt.
+       The conveyor's Rx reaches 238 Ohm at ff_hot_rcmax, and twice Rx/(2 alpha - 1) would cost the phase row at the cold rcmin corners, so the resistor holds a smaller factor (doc/conveyor.rst, The specified block's pin resistor).
    * - 4
      - The Z output conductance Gz enters Lp = C alpha beta/(G (G (2 alpha - 1) - Gz)), so lp_over_model = 60/(60 - Gz in uS).
        Plain Z devices at 55 uA give 7 to 26 uS, which reads 1.13 to 1.7 and fails lp_model, and above about 19 uS Rp turns negative.
@@ -103,7 +104,7 @@ Where that test comes with a later part of the work, the last column says "not b
      - With 10 to 12.5 pF on X (ring_tank and the resonator bench), the buffer loop alone keeps only about 15 deg of phase margin.
      - moderate
      - The buffer loop is designed for the largest bench load at X, and the tank and resonator benches run at every corner.
-     - The conveyor bench prints the inverting buffer's loop phase margin with 10 pF behind the 100 Ohm pin resistor (stretch row conveyor_tank_phase_margin of signoff/miccii_inductor.toml), 11.3 to 21.5 deg over the 13 corners.
+     - The conveyor bench prints the inverting buffer's loop phase margin with 10 pF behind the pin resistor (stretch row conveyor_tank_phase_margin of signoff/miccii_inductor.toml), 12.6 to 22.2 deg over the 13 corners on the schematic and 12.9 to 20.3 deg on the extracted conveyor (doc/layout.rst).
        Ringdown row ring_tank of both blocks at 13 corners.
        The resonator bench, not built yet.
    * - R1
@@ -219,6 +220,7 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - Each bench gets a CPU budget from its time per corner and the extraction factor, the enable cases become the first burst of the bursts deck, every 1 nF window is ten decay times of the slowest corner, and the conveyor bench runs in one configuration.
      - Each closing note gives every bench's CPU time per corner.
        The 1 nF windows of the gyrator's enable and ringdown benches are ten decay times at the slowest corner plus the slew, each ringdown load runs as a circuit of its own, the conveyor bench is split so that each configuration simulates only its own forms, and the latching fault runs its bench at tt alone.
+       The specified block's enable bench runs 30 us, as long as its latch takes to show, and the extraction factor of each bench with the specified block's cells extracted is in doc/layout.rst.
        The budgets per bench and the bursts deck, not built yet.
    * - L4
      - A conductance of 0.1, 0.2 and 0.5 uS from N to VREF takes the phase at ff_hot_rcmin from 65.9 to 62.2, 58.8 and 49.8 deg, so no clamp at N can meet the phase row.
@@ -242,7 +244,8 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - The gyrator's parts drawn with the primitives sum to 12,478 um2 and pack into 14,394 um2 before routing, which leaves about 600 um2 against the 15,000 um2 row.
      - serious
      - Shared ring edges, the bias and nulling resistors in the block's resistor array, a 2 pF array with a ring sized for one capacitor, and a placement-only top cell measured before routing.
-     - inductor.area_um2 on a placed top cell, not built yet.
+     - The capacitor cell's dummy ring is 2.04 um deep, 2,783.6 um2 against 4,467.6, and the cells' areas are in doc/layout.rst.
+       inductor.area_um2 on a placed top cell, not built yet.
    * - B2
      - At ff_hot_rcmin the phase row allows 244 Ohm of series loss at 100 kHz and 187 Ohm is used, and single via cuts with 150 um of narrow Metal4 would take the row to about 58 deg.
      - serious
@@ -252,4 +255,4 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - 25 fF on every inner node of the buffers and copies takes the passive row to 90.17 deg at ff_hot_rcmin.
      - moderate
      - Wiring on the first-stage outputs and the copies' inner nodes is budgeted at 10 fF each.
-     - Passive row after extraction, not built yet.
+     - The specified block's budgeted nodes after extraction in doc/layout.rst, where every one is missed (a 23.2 fF, m 16.7 fF) with the reasons; the passive row after extraction of the top cell, not built yet.

@@ -15,10 +15,14 @@ device              one sg13_lv_nmos, sg13_lv_pmos, rppd or cap_cmim           t
 mirror              ratioed mirror, interdigitated, dummies at both ends       type, w, l, input, output, dummies, cascode
 pair                common-centroid pair in ABBA rows, dummies at both ends    type, w, l, units per side, rows, dummies
 resistors           rppd units in a row, series or parallel per resistor       w, l, dummies, a list of resistors
-capacitors          square cap_cmim units inside a ring of dummy units         w, rows, columns
+capacitors          square cap_cmim units inside a ring of dummy units         w, rows, columns, dummy
 substrate_ring      closed p+ tap ring on Metal1                               inner box, width, net
 nwell_ring          closed n+ tap ring in n-well                               inner box, width, net, fill
 enclose             a primitive inside its ring, flattened, ports labelled     the primitive's result, clearance, ring width
+row                 units of any of the four devices side by side, each        units, body net, gap
+                    terminal on a Metal2 track of its net
+block               rows in their rings, joined by Metal3 risers, flattened    rows, ports, ground, supply, clearance, ring width
+assemble            blocks side by side, joined by Metal4 trunks, flattened    blocks with their nets, ports
 ==================  =========================================================  ===================================================
 
 The kit's traps are handled once.
@@ -58,6 +62,7 @@ resistors       resistors        a non-empty list of name, units (from 1),    th
                                  or neither
 capacitors      w, l             square, 2.3 to 30 um on a 0.01 um grid       the range or the grid
 capacitors      rows, columns    whole numbers from 1                         "positive integer"
+capacitors      dummy            2.04 um to w on a 0.01 um grid, default w    the limit or the grid
 substrate_ring  inner box        four numbers, x2 above x1 and y2 above y1    "empty" or "non-number"
 nwell_ring      width            0.30 um and up, a contact row                "below the 0.30 um a contact row needs"
 ==============  ===============  ===========================================  ==================================================
@@ -71,6 +76,11 @@ The pair's gate vias, and the cascode mirror's lower gate via, stand over the so
 Dummy columns of a cascode mirror get no link vias.
 Capacitor columns of units under 2.8 um stand further apart, so that their TopMetal2 strips keep 2.0 um.
 
+The capacitor array's dummy sets the side of its dummy units across the ring and defaults to w.
+A side dummy is then dummy by w and a corner dummy is dummy by dummy, so each outer unit still has a dummy along its whole edge.
+The floor of 2.04 um keeps the corner dummies' TopMetal1 strips at the 1.64 um of TM1.a.
+With dummies of 2.04 um the block's 4 by 4 units of 9.08 um take 2783.6 um2 with their ring, and their extracted capacitance at tt lies within 0.05 fF of capacitors_block's.
+
 ``make draw SEED=N`` draws 34 random sizes over these ranges (layout/draw.tcl) and runs drc, lvs and pex on them.
 It is a score and gates nothing.
 With seeds 1, 2 and 3 all 102 cells passed.
@@ -81,6 +91,25 @@ The mirror and pair orders
 The mirror places the smaller group in mirrored pairs spread over the row and an odd unit in the middle, so the two centroids coincide when the smaller group is even and lie within one pitch otherwise.
 The pair repeats ABBA along each row and swaps A and B on odd rows, so an odd count of units per row still has a common centroid over two rows.
 tests/primitives.test checks both orders over every count up to 12 and 24.
+
+Rows and blocks
+---------------
+
+The block cells (doc/layout.rst) are drawn from rows.
+A row takes a list of units, each one device of its own size, and places them side by side 0.6 um apart on a common lower edge.
+Every drain, source and lower resistor head continues in a Metal1 stub down to a Metal2 track of its net below the row, and every gate and upper head up to a track above it.
+A net gets one track on each side where it has a terminal, and tracks that do not overlap share a level, so a row is as tall as its busiest side needs.
+The units come from the cell description (xschem/source/CELL.cir) through ``row_units``, which splits each device into its ng units, or into a count given as ``NAME:COUNT``, and orders the groups as a mirror (the resistor array's order, the smaller groups spread symmetrically), a pair (ABBA) or in sequence, with dummies of the first group's size at both ends.
+An rppd split into units runs them in series, each a share of the drawn length, so that LVS, which sums the lengths, sees the described resistor.
+Each unit adds its own heads, 70 ohm um / w, which the description's value does not hold.
+A cap_cmim unit takes a row of its own and brings both plates down to Metal1 in via stacks, the top plate through a TopMetal1 strap and TopVia1 to a Metal5 island above the unit.
+
+A block stacks its rows bottom up, each in a closed ring, a substrate ring around NMOS, resistors and capacitors and an n-well ring around PMOS, and rings of one type share their edge.
+Every net on more than one track, and every port, gets one Metal3 riser at its own x, the free slot nearest the mean of its terminals, and its tracks reach the riser.
+Rail tracks run out to their ring and take a Via1 there, so the rings carry ground and supply.
+Risers keep clear of the capacitors' via stacks.
+The block is flattened, so that lib/extblock.py merges the EXTBlock of neighbouring resistors.
+``assemble`` places blocks side by side at given heights and joins each net with one Metal4 trunk across its port risers, lengthening the risers to the trunk, which no other riser can meet since each has its own x in its block.
 
 Sample cells
 ------------
@@ -122,6 +151,7 @@ sweep_cascode_narrow      NMOS cascode mirror 2:1, w 0.30 l 1                   
 sweep_pair_shorted        PMOS pair, w 0.45 l 0.19, which once shorted db to gb   85.464
 sweep_pair_smallest       NMOS pair over two rows, w 0.30 l 0.13                  114.48
 sweep_capacitors_small    1 by 2 units of 2.3 um                                  297.37
+sweep_capacitors_dummy    1 by 2 units of 2.3 um, dummies 2.04 um deep            279.59
 sweep_resistors_smallest  rppd w 0.5 l 0.5, R1 two in series, R2 one              41.545
 ========================  ======================================================  ============
 

@@ -383,13 +383,13 @@ The operating point
 With X open, the copy's loop gain at DC is 2 alpha = 2.2, so Z sees a conductance of G (1 - 2 alpha), about -60 uS.
 The equilibrium sits 2 mV above VREF, but ngspice's operating point lands on a latched twin with Z at 0.13 V.
 The zin bench therefore holds Z at VREF through a 1 GH inductor for the operating point, and its AC figures are linearised about the equilibrium.
-They meet lp_model, rp, ql, phase, mc_rp and mc_ql at every corner (worst ql 13.3 at ss_cold_rcmax, worst phase 74.4 deg there), which proves nothing about stability.
+They meet lp_model, rp, ql, phase, passive, mc_rp and mc_ql at every corner (``signoff sim signoff/miccii_inductor.toml zin --schematic``, worst ql 9.57 at ss_cold_rcmax, worst phase 62.5 deg at ff_cold_rcmin), which proves nothing about stability.
 
 The pole
 ~~~~~~~~
 
 The ringdown bench starts each case from that equilibrium, with Z held by a bench conductance that falls to zero as the 1 uA, 10 ns kick enters X.
-In every case at every corner the block leaves the equilibrium and latches with Z near a rail: the residual with X open is 418 to 545 mV, with 10 pF 496 to 544 mV, and every case ends 517 to 545 mV from the operating point, while the 1 nF case grows 3.0 to 4.0 times in 200 us before it saturates.
+In every case at every corner the block leaves the equilibrium and latches with Z near a rail: the residual with X open is 418 to 545 mV, with 10 pF 496 to 544 mV, and every case ends 517 to 545 mV from the operating point, while the 1 nF case grows 1.5 to 4.1 times in 200 us before it saturates (``signoff sim signoff/miccii_inductor.toml ringdown --schematic``).
 The enable bench finds the same at all 13 corners: after EN rises the bias settles in 0.053 to 0.058 us, but no case returns to the operating point (the worst ends 545 mV off at ff_cold_rcmax), so settle reads the whole window.
 The enable deck runs with a charge tolerance 100 times below ngspice's default, without which its transient stopped with "timestep too small" at ff_cold_rcmax and ff_cold_rcmin.
 
@@ -404,7 +404,7 @@ Three attempts
 
 Each attempt keeps the block as specified, one MICCII- with y1 = G, y2 = 2G and y3 = C and alpha above the Rp boundary, and changes only the conveyor.
 Each is a patch in analysis/attempts/, and ``make attempts`` applies it to a copy of the tree and runs the ringdown bench at every corner on the schematic.
-The table gives the block as built first, from the same bench.
+The table gives the block as built first, from the same bench, all with the 95.8 Ohm pin resistor drawn before (doc/conveyor.rst).
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ package require primitives
 # dummy and diode ties at the kit's shortest gate, the pair's drain and gate
 # landings at the sizes that shorted them, cascode links and risers at the
 # shortest gate and the narrowest unit, and the capacitor strips of the
-# smallest unit.
+# smallest unit and of the shallowest dummy.
 set mirrors {
     sweep_mirror_short   {type sg13_lv_nmos w 1 l 0.13 input 1 output 2}
     sweep_mirror_narrow  {type sg13_lv_pmos w 0.30 l 0.13 input 1 output 1}
@@ -21,6 +21,7 @@ set pairs {
 }
 set capacitors {
     sweep_capacitors_small {w 2.3 rows 1 columns 2}
+    sweep_capacitors_dummy {w 2.3 rows 1 columns 2 dummy 2.04}
 }
 set resistors {
     sweep_resistors_smallest {w 0.5 l 0.5 resistors {{name r1 units 2 connect series} {name r2 units 1 connect series}}}

@@ -3,6 +3,9 @@
 # Capacitor array: rows by columns of square cap_cmim units in parallel,
 # inside a ring of dummy units.
 #
+# The dummies may be narrower than the units: dummy sets their side across
+# the ring, so a side dummy is dummy by w and a corner one dummy by dummy.
+#
 # Nets: top (top plates), bottom (bottom plates), b (the dummies' plates and
 # the substrate).
 #
@@ -13,9 +16,9 @@
 # on a floating node.
 proc primitives::capacitors {cell args} {
     variable build
-    set options [dict merge {w 9.08 l {} rows 4 columns 4} $args]
+    set options [dict merge {w 9.08 l {} rows 4 columns 4 dummy {}} $args]
     foreach key [dict keys $options] {
-        if {$key ni {w l rows columns}} {
+        if {$key ni {w l rows columns dummy}} {
             error "capacitors takes no option '$key'"
         }
     }
@@ -43,12 +46,26 @@ proc primitives::capacitors {cell args} {
             error "$name must be a positive integer, got '$count'"
         }
     }
+    if {$dummy eq ""} {
+        set dummy $w
+    }
+    check_size dummy $dummy
+    if {abs($dummy * 100 - round($dummy * 100)) > 1e-6} {
+        error "dummy must be a multiple of 0.01 um, got $dummy"
+    }
+    # The corner strips of TopMetal1 are dummy - 0.4 um wide (TM1.a, 1.64 um).
+    if {$dummy < 2.04} {
+        error "dummy must be at least 2.04 um (the corner strips' TopMetal1 width), got $dummy"
+    }
+    if {$dummy > $w} {
+        error "dummy must be at most $w um (the unit's side w), got $dummy"
+    }
 
     # Unit geometry, from a unit's lower-left Metal5 corner
     set enclosure 0.6
     set footprint [expr {$w + 2 * $enclosure}]
+    set dummy_footprint [expr {$dummy + 2 * $enclosure}]
     set contact_low [expr {$enclosure + 0.2}]
-    set contact_high [expr {$enclosure + $w - 0.2}]
     set middle [expr {$footprint / 2.0}]
     set via_half [expr {min(1.0, ($w - 0.4) / 2.0)}]
 
@@ -63,15 +80,15 @@ proc primitives::capacitors {cell args} {
     # TopMetal2 strips keep TM2.b's 2.0 um.
     set near_x [expr {max($near, 2.0 + 2.0 - $footprint)}]
     foreach {axis count step} [list x $columns $near_x y $rows $near] {
-        set positions [list $margin [expr {$margin + $footprint + $far}]]
+        set positions [list $margin [expr {$margin + $dummy_footprint + $far}]]
         for {set k 1} {$k < $count} {incr k} {
             lappend positions [expr {[lindex $positions end] + $footprint + $step}]
         }
         lappend positions [expr {[lindex $positions end] + $footprint + $far}]
         set $axis $positions
     }
-    set width [expr {[lindex $x end] + $footprint + $margin}]
-    set height [expr {[lindex $y end] + $footprint + $margin}]
+    set width [expr {[lindex $x end] + $dummy_footprint + $margin}]
+    set height [expr {[lindex $y end] + $dummy_footprint + $margin}]
     set inner_low_x [lindex $x 1]
     set inner_low_y [lindex $y 1]
     set inner_high_x [expr {[lindex $x end-1] + $footprint}]
@@ -98,11 +115,19 @@ proc primitives::capacitors {cell args} {
         for {set column 0} {$column <= $last_column} {incr column} {
             set x0 [lindex $x $column]
             set y0 [lindex $y $row]
-            device cap_cmim u${row}_$column $x0 $y0 w $w l $l
+            set side_x $w
+            set side_y $l
+            if {$column == 0 || $column == $last_column} {
+                set side_x $dummy
+            }
+            if {$row == 0 || $row == $last_row} {
+                set side_y $dummy
+            }
+            device cap_cmim u${row}_$column $x0 $y0 w $side_x l $side_y
             set x1 [expr {$x0 + $contact_low}]
-            set x2 [expr {$x0 + $contact_high}]
+            set x2 [expr {$x0 + $enclosure + $side_x - 0.2}]
             set y1 [expr {$y0 + $contact_low}]
-            set y2 [expr {$y0 + $contact_high}]
+            set y2 [expr {$y0 + $enclosure + $side_y - 0.2}]
 
             # Active: TopVia2 column on the top plate
             if {$row > 0 && $row <= $rows && $column > 0 && $column <= $columns} {
@@ -128,7 +153,7 @@ proc primitives::capacitors {cell args} {
                 paint_box metal6 $x1 $y2 $x2 $height
                 paint_box via5 [expr {$x1 + 0.32}] [expr {$height - 0.94}] [expr {$x2 - 0.32}] [expr {$height - 0.32}]
             }
-            lappend devices [device_record u${row}_$column cap_cmim {b b} [dict create w $w l $l]]
+            lappend devices [device_record u${row}_$column cap_cmim {b b} [dict create w $side_x l $side_y]]
         }
     }
 
@@ -160,7 +185,7 @@ proc primitives::capacitors {cell args} {
     paint_box metal4 [expr {$strap - 0.5}] 0 [expr {$strap + 0.5}] $bar_high
 
     # Top plate strips and bus
-    set bus_middle [expr {[lindex $y end] + $middle}]
+    set bus_middle [expr {[lindex $y end] + $dummy_footprint / 2.0}]
     set bus_low [expr {$bus_middle - 1.0}]
     set bus_high [expr {$bus_middle + 1.0}]
     for {set column 1} {$column <= $columns} {incr column} {

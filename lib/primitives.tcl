@@ -640,6 +640,6 @@ proc primitives::build_samples {primitive samples} {
 }
 
 # The other primitives
-foreach part {pair resistors capacitors} {
+foreach part {pair resistors capacitors row block} {
     source [file join [file dirname [info script]] $part.tcl]
 }

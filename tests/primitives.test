@@ -316,6 +316,193 @@ test limits-capacitors-garbled {a word for the unit is refused} -body {
     primitives::capacitors refused w wide rows 1 columns 2
 } -returnCodes error -result {w must be a positive number, got 'wide'}
 
+test limits-capacitors-dummy-floor {a dummy 10 nm under 2.04 um is refused} -body {
+    primitives::capacitors refused w 9.08 rows 4 columns 4 dummy 2.03
+} -returnCodes error -result {dummy must be at least 2.04 um (the corner strips' TopMetal1 width), got 2.03}
+
+test limits-capacitors-dummy-above {a dummy 10 nm over the unit is refused} -body {
+    primitives::capacitors refused w 6 rows 2 columns 3 dummy 6.01
+} -returnCodes error -result {dummy must be at most 6 um (the unit's side w), got 6.01}
+
+test limits-capacitors-dummy-grid {a dummy off the 0.01 um grid is refused} -body {
+    primitives::capacitors refused w 9.08 rows 4 columns 4 dummy 2.305
+} -returnCodes error -result {dummy must be a multiple of 0.01 um, got 2.305}
+
+test limits-capacitors-dummy-zero {a dummy of zero is refused} -body {
+    primitives::capacitors refused dummy 0
+} -returnCodes error -result {dummy must be a positive number, got '0'}
+
+test limits-capacitors-dummy-garbled {a word for the dummy is refused} -body {
+    primitives::capacitors refused w 9.08 dummy small
+} -returnCodes error -result {dummy must be a positive number, got 'small'}
+
+# Row order
+
+test row-order-mirror {a 5:11 mirror places every unit, centroids within one unit} -body {
+    set order [primitives::row_order mirror {5 11}]
+    list [llength [lsearch -all $order 0]] [llength [lsearch -all $order 1]] \
+        [expr {abs([centroid $order 0] - [centroid $order 1]) <= 1.0}]
+} -result {5 11 1}
+
+test row-order-pair {two units a side give ABBA} -body {
+    primitives::row_order pair {2 2}
+} -result {0 1 1 0}
+
+test row-order-pair-unequal {a pair of unequal counts refused} -body {
+    primitives::row_order pair {2 3}
+} -returnCodes error -result {a pair row needs two groups of equal count, got '2 3'}
+
+test row-order-pair-odd {an odd count a side refused} -body {
+    primitives::row_order pair {3 3}
+} -returnCodes error -result {pair with 3 units per side in each row needs an even number of rows}
+
+test row-order-unknown {an unknown order refused} -body {
+    primitives::row_order spiral {2 2}
+} -returnCodes error -result {unknown row order 'spiral'}
+
+test row-order-sequence {groups kept in order} -body {
+    primitives::row_order sequence {2 1 3}
+} -result {0 0 1 2 2 2}
+
+# Row units
+
+test row-unit-model {an unknown model refused} -body {
+    primitives::row_unit m1 sg13_lv_nfet 1 1 {d g s}
+} -returnCodes error -result {m1: unknown model 'sg13_lv_nfet'}
+
+test row-unit-net-count {a MOS with its body net refused} -body {
+    primitives::row_unit m1 sg13_lv_nmos 1 1 {d g s b}
+} -returnCodes error -result {m1: sg13_lv_nmos takes 3 nets, got 'd g s b'}
+
+test row-unit-cmim-square {a cap_cmim that is not square refused} -body {
+    primitives::row_unit c1 cap_cmim 5 6 {plus minus}
+} -returnCodes error -result {c1: cap_cmim units must be square, got w 5 and l 6}
+
+test row-unit-cmim-small {a cap_cmim 50 nm under 2.1 um refused} -body {
+    primitives::row_unit c1 cap_cmim 2.05 2.05 {plus minus}
+} -returnCodes error -result {c1: cap_cmim side must be at least 2.1 um for its TopMetal1 strap, got 2.05}
+
+test row-unit-mos-width {w at 0.30 um passes, 5 nm under is refused} -body {
+    list [dict get [primitives::row_unit m1 sg13_lv_pmos 0.30 1 {d g s}] w] \
+        [catch {primitives::row_unit m1 sg13_lv_nmos 0.295 1 {d g s}} message] $message
+} -result {0.30 1 {w must be at least 0.30 um (the generator's contact width), got 0.295}}
+
+# Cell descriptions
+
+test description-devices {devices and an instance with their nets and sizes} -setup {
+    set file [makeFile {* row description
+.subckt cell in out vdd vss
+M1 out in vss vss sg13_lv_nmos w=8u l=1u ng=5
+R1 in mid vss rppd w=0.5u l=40u b=0
+C1 out vss cap_cmim w=5u l=5u
+X1 in out vdd vss buffer
+.ends} row_description.cir]
+} -body {
+    set description [primitives::read_description $file]
+    list [dict get $description cell] [dict get $description ports] \
+        [dict get $description devices M1] [dict get $description devices R1] \
+        [dict get $description devices C1] [dict get $description instances X1]
+} -cleanup {
+    removeFile row_description.cir
+} -result {cell {in out vdd vss} {name M1 model sg13_lv_nmos nets {out in vss vss} w 8 l 1 ng 5} {name R1 model rppd nets {in mid vss} w 0.5 l 40 ng 1} {name C1 model cap_cmim nets {out vss} w 5 l 5 ng 1} {name X1 cell buffer nets {in out vdd vss}}}
+
+test description-garbled-parameter {a parameter that is not a number refused} -setup {
+    set file [makeFile {.subckt cell in out vss
+M1 out in vss vss sg13_lv_nmos w=abc l=1u ng=1
+.ends} row_description.cir]
+} -body {
+    primitives::read_description $file
+} -cleanup {
+    removeFile row_description.cir
+} -returnCodes error -match glob -result {*: unparsed parameter 'w=abc' in 'M1 out in vss vss sg13_lv_nmos w=abc l=1u ng=1'}
+
+test description-multiplier {m= refused, as it would hide repeated devices} -setup {
+    set file [makeFile {.subckt cell in out vss
+M1 out in vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
+.ends} row_description.cir]
+} -body {
+    primitives::read_description $file
+} -cleanup {
+    removeFile row_description.cir
+} -returnCodes error -match glob -result {*: unknown parameter 'm=2' in *}
+
+test description-no-subckt {a file with no .subckt refused} -setup {
+    set file [makeFile {M1 out in vss vss sg13_lv_nmos w=1u l=1u ng=1} row_description.cir]
+} -body {
+    primitives::read_description $file
+} -cleanup {
+    removeFile row_description.cir
+} -returnCodes error -match glob -result {*row_description.cir holds no .subckt}
+
+test description-missing {a missing file refused} -body {
+    primitives::read_description [file join [temporaryDirectory] absent.cir]
+} -returnCodes error -match glob -result {no cell description *absent.cir}
+
+# Units of a device
+
+test device-units-fingers {w 8 in five fingers gives five units of 1.6} -body {
+    set units [primitives::device_units {name m1 model sg13_lv_nmos nets {d g s b} w 8 l 1 ng 5}]
+    list [lmap unit $units {dict get $unit w}] [lsort -unique [lmap unit $units {dict get $unit nets}]]
+} -result {{1.6 1.6 1.6 1.6 1.6} {{d g s}}}
+
+test device-units-count {a count of two gives two units of 4} -body {
+    set units [primitives::device_units {name m1 model sg13_lv_nmos nets {d g s b} w 8 l 1 ng 5} 2]
+    lmap unit $units {dict get $unit w}
+} -result {4 4}
+
+test device-units-rppd-series {an rppd of l 40 in four units of 10 in series} -body {
+    set units [primitives::device_units {name r1 model rppd nets {a b sub} w 0.5 l 40 ng 1} 4]
+    set holders {}
+    foreach unit $units index {0 1 2 3} {
+        foreach net [dict get $unit nets] {
+            dict lappend holders $net $index
+        }
+    }
+
+    # Ends on the device's nets, each inner net new and on two neighbours
+    set inner [dict remove $holders a b]
+    list [lmap unit $units {expr {[dict get $unit l] == 10}}] \
+        [dict get $holders a] [dict get $holders b] \
+        [lsort [dict values $inner]] [expr {"sub" in [dict keys $inner]}]
+} -result {{1 1 1 1} 0 3 {{0 1} {1 2} {2 3}} 0}
+
+test device-units-zero {a finger count of 0 refused} -body {
+    primitives::device_units {name m1 model sg13_lv_nmos nets {d g s b} w 8 l 1 ng 5} 0
+} -returnCodes error -result {m1: finger count must be a positive integer, got '0'}
+
+test device-units-cmim {a cap_cmim cannot be split} -body {
+    primitives::device_units {name c1 model cap_cmim nets {plus minus} w 5 l 5 ng 1} 2
+} -returnCodes error -result {c1: a cap_cmim cannot be split}
+
+# Track levels
+
+proc track_levels {tracks} {
+    set result [primitives::row_levels {top 2.0} $tracks]
+    set levels {}
+    foreach key [lsort [dict keys [dict get $result levels]]] {
+        lappend levels $key [format %.3f [dict get $result levels $key]]
+    }
+    return [list $levels [format %.3f [dict get $result bottom]] [format %.3f [dict get $result roof]]]
+}
+
+test row-levels-overlap {overlapping tracks on one side take two levels, either order} -body {
+    list [track_levels {{a below 0 2} {b below 1 3}}] [track_levels {{b below 1 3} {a below 0 2}}]
+} -result {{{below,a -0.600 below,b -1.200} -1.200 2.000} {{below,a -0.600 below,b -1.200} -1.200 2.000}}
+
+test row-levels-apart {tracks 0.3 um apart share a level, either order} -body {
+    list [track_levels {{a below 0 2.35} {b below 2.65 4}}] [track_levels {{b below 2.65 4} {a below 0 2.35}}]
+} -result {{{below,a -0.600 below,b -0.600} -0.600 2.000} {{below,a -0.600 below,b -0.600} -0.600 2.000}}
+
+test row-levels-same-start {overlapping tracks of one start take the same levels in either order} -body {
+    set first [track_levels {{a below 0 2} {b below 0 3}}]
+    set second [track_levels {{b below 0 3} {a below 0 2}}]
+    expr {$first eq $second ? "same" : "'$first' against '$second'"}
+} -result same
+
+test row-levels-steps {below from -0.6 down, above from the top + 0.5 up, by 0.6} -body {
+    track_levels {{a below 0 2} {b below 1 3} {c below 2 4} {d above 0 2} {e above 1 3}}
+} -result {{above,d 2.500 above,e 3.100 below,a -0.600 below,b -1.200 below,c -1.800} -1.800 3.400}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -22,8 +22,10 @@ NETLISTS = ROOT / "build" / "xschem"
 FORMS = ["conveyor_miccii", "conveyor_minus", "conveyor_plus"]
 COPY = {"conveyor_miccii": "copy_miccii", "conveyor_minus": "copy_minus", "conveyor_plus": "copy_plus"}
 BUFFER = {"conveyor_miccii": "buffer", "conveyor_minus": "follower", "conveyor_plus": "follower"}
+REPLICA = {"conveyor_miccii": ("buffer", "M25"), "conveyor_minus": ("copy_minus", "M1"),
+           "conveyor_plus": ("copy_plus", "M1")}
 LOOP = {
-    "buffer": "xbuffer vref vref fb x_loop a vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd 0 buffer",
+    "buffer": "xbuffer vref vref fb x_loop a vref vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd 0 buffer",
     "follower": "xbuffer vref fb x_loop a nb gref ncas pcas1 pcas qp qn en enb vdd 0 follower",
 }
 
@@ -139,7 +141,7 @@ def fingers(form, cell, device):
 def drawn_alpha(form):
     """Replica fingers over the output device's, times the Z mirror's finger ratio where
     the copy has one, over the share of X's current."""
-    replica, replica_width, replica_length = fingers(form, COPY[form], "M1")
+    replica, replica_width, replica_length = fingers(form, *REPLICA[form])
     output, output_width, output_length = fingers(form, BUFFER[form], "M15")
     assert math.isclose(replica_width, output_width) and replica_length == output_length
     ratio = replica / output

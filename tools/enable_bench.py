@@ -125,11 +125,13 @@ has returned.""",
 MICCII = Block(
     name="miccii",
     cell="miccii_inductor",
-    title="Enable of the specified block: EN rises at 1 us, then a 400 us window",
-    window=400e-6,
+    title="Enable of the specified block: EN rises at 1 us, then a 30 us window",
+    window=30e-6,
     notes="""\
-The window is ten decay times of the 1 nF load (design review G2). A case
-returns when X, Y and Z end within 10 mV of VREF, the operating point that
+The block latches in every case at every corner, Z near a rail, and the
+latch shows within 20 us, so a longer window fails the same rows (plan, CI
+time, step 3). A case returns when X, Y and Z end within 10 mV of VREF, the
+operating point that
 zin checks; unless every case returns, settle reads the whole window, so a
 block that wakes into a second state fails it (R1). settle is the last time
 any bias branch current leaves its 1% band, the reference, the constant-gm

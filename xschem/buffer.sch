@@ -11,19 +11,20 @@ C {devices/iopin.sym} -210 40 0 0 {name=p2 lab=n1}
 C {devices/iopin.sym} -210 80 0 0 {name=p3 lab=fb}
 C {devices/iopin.sym} -210 120 0 0 {name=p4 lab=x}
 C {devices/iopin.sym} -210 160 0 0 {name=p5 lab=a}
-C {devices/iopin.sym} -210 200 0 0 {name=p6 lab=vref}
-C {devices/iopin.sym} -210 240 0 0 {name=p7 lab=nb}
-C {devices/iopin.sym} -210 280 0 0 {name=p8 lab=gref}
-C {devices/iopin.sym} -210 320 0 0 {name=p9 lab=ncas}
-C {devices/iopin.sym} -210 360 0 0 {name=p10 lab=ncas1}
-C {devices/iopin.sym} -210 400 0 0 {name=p11 lab=pcas1}
-C {devices/iopin.sym} -210 440 0 0 {name=p12 lab=pcas}
-C {devices/iopin.sym} -210 480 0 0 {name=p13 lab=qp}
-C {devices/iopin.sym} -210 520 0 0 {name=p14 lab=qn}
-C {devices/iopin.sym} -210 560 0 0 {name=p15 lab=en}
-C {devices/iopin.sym} -210 600 0 0 {name=p16 lab=enb}
-C {devices/iopin.sym} -210 640 0 0 {name=p17 lab=vdd}
-C {devices/iopin.sym} -210 680 0 0 {name=p18 lab=vss}
+C {devices/iopin.sym} -210 200 0 0 {name=p6 lab=r}
+C {devices/iopin.sym} -210 240 0 0 {name=p7 lab=vref}
+C {devices/iopin.sym} -210 280 0 0 {name=p8 lab=nb}
+C {devices/iopin.sym} -210 320 0 0 {name=p9 lab=gref}
+C {devices/iopin.sym} -210 360 0 0 {name=p10 lab=ncas}
+C {devices/iopin.sym} -210 400 0 0 {name=p11 lab=ncas1}
+C {devices/iopin.sym} -210 440 0 0 {name=p12 lab=pcas1}
+C {devices/iopin.sym} -210 480 0 0 {name=p13 lab=pcas}
+C {devices/iopin.sym} -210 520 0 0 {name=p14 lab=qp}
+C {devices/iopin.sym} -210 560 0 0 {name=p15 lab=qn}
+C {devices/iopin.sym} -210 600 0 0 {name=p16 lab=en}
+C {devices/iopin.sym} -210 640 0 0 {name=p17 lab=enb}
+C {devices/iopin.sym} -210 680 0 0 {name=p18 lab=vdd}
+C {devices/iopin.sym} -210 720 0 0 {name=p19 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 30 40 0 0 {name=M1 model=sg13_lv_nmos w=8u l=1u ng=1 m=1}
 C {devices/lab_pin.sym} 50 10 0 1 {name=l1 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 10 40 0 0 {name=l2 sig_type=std_logic lab=p1}
@@ -150,3 +151,13 @@ C {devices/lab_pin.sym} 260 640 0 1 {name=l97 sig_type=std_logic lab=qp}
 C {devices/lab_pin.sym} 220 610 0 0 {name=l98 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 260 580 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 610 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 610 0 0 {name=M25 model=sg13_lv_pmos w=8u l=0.5u ng=5 m=1}
+C {devices/lab_pin.sym} 470 640 0 1 {name=l101 sig_type=std_logic lab=ro}
+C {devices/lab_pin.sym} 430 610 0 0 {name=l102 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 470 580 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 470 610 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 610 0 0 {name=M26 model=sg13_lv_pmos w=8u l=1u ng=5 m=1}
+C {devices/lab_pin.sym} 680 640 0 1 {name=l105 sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 640 610 0 0 {name=l106 sig_type=std_logic lab=pcas}
+C {devices/lab_pin.sym} 680 580 0 1 {name=l107 sig_type=std_logic lab=ro}
+C {devices/lab_pin.sym} 680 610 0 1 {name=l108 sig_type=std_logic lab=vdd}

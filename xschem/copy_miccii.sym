@@ -14,8 +14,8 @@ L 4 110 -20 110 160 {}
 L 4 110 160 -110 160 {}
 L 4 -110 160 -110 -20 {}
 L 4 -130 0 -110 0 {}
-B 5 -132.5 -2.5 -127.5 2.5 {name=a dir=inout}
-T {a} -105 -7 0 0 0.2 0.2 {}
+B 5 -132.5 -2.5 -127.5 2.5 {name=r dir=inout}
+T {r} -105 -7 0 0 0.2 0.2 {}
 L 4 -130 20 -110 20 {}
 B 5 -132.5 17.5 -127.5 22.5 {name=z dir=inout}
 T {z} -105 13 0 0 0.2 0.2 {}

@@ -28,6 +28,6 @@ C {devices/lab_pin.sym} 550 70 0 0 {name=l8 sig_type=std_logic lab=b}
 C {sg13g2_pr/rppd.sym} 730 40 0 0 {name=R5 model=rppd body=b w=1u l=38.65u b=0 m=1}
 C {devices/lab_pin.sym} 730 10 0 0 {name=l9 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 730 70 0 0 {name=l10 sig_type=std_logic lab=b}
-C {sg13g2_pr/rppd.sym} 910 40 0 0 {name=R6 model=rppd body=b w=3u l=0.84u b=0 m=1}
+C {sg13g2_pr/rppd.sym} 910 40 0 0 {name=R6 model=rppd body=b w=2u l=1.32u b=0 m=1}
 C {devices/lab_pin.sym} 910 10 0 0 {name=l11 sig_type=std_logic lab=pina}
 C {devices/lab_pin.sym} 910 70 0 0 {name=l12 sig_type=std_logic lab=pinb}

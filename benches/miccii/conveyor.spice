@@ -63,7 +63,7 @@ vz_mirange z_mirange 0 {vref}
 vdd_follower vdd_follower 0 {vdd}
 vyl_follower yl_follower 0 {vref}
 xbias_follower en enb_follower nb_follower gref_follower pb_follower ncas_follower pcas_follower ncas1_follower pcas1_follower ncasr_follower pcasr_follower rdy_follower rdyb_follower vdd_follower 0 bias
-xbuf_follower vref yl_follower fb_follower xl_follower a_follower vref nb_follower gref_follower ncas_follower ncas1_follower pcas1_follower pcas_follower qp_follower qn_follower en enb_follower vdd_follower 0 buffer
+xbuf_follower vref yl_follower fb_follower xl_follower a_follower vref vref nb_follower gref_follower ncas_follower ncas1_follower pcas1_follower pcas_follower qp_follower qn_follower en enb_follower vdd_follower 0 buffer
 XRl_followera xl_follower xml_follower 0 rppd w=1u l=38.65u b=0
 XRl_followerb xml_follower vref 0 rppd w=1u l=38.65u b=0
 cl_follower xl_follower 0 50f
@@ -71,14 +71,14 @@ lbreak_follower xl_follower fb_follower 1G
 cbreak_follower fb_follower inj_follower 1
 vinj_follower inj_follower 0 dc 0 ac 1
 * tank buffer loop into the specified block's X with a 10 pF tank
-* behind the 100 Ohm pin resistor (design review finding 13)
+* behind the block's pin resistor (design review finding 13)
 vdd_tank vdd_tank 0 {vdd}
 vyl_tank yl_tank 0 {vref}
 xbias_tank en enb_tank nb_tank gref_tank pb_tank ncas_tank pcas_tank ncas1_tank pcas1_tank ncasr_tank pcasr_tank rdy_tank rdyb_tank vdd_tank 0 bias
-xbuf_tank yl_tank vref fb_tank xl_tank a_tank vref nb_tank gref_tank ncas_tank ncas1_tank pcas1_tank pcas_tank qp_tank qn_tank en enb_tank vdd_tank 0 buffer
+xbuf_tank yl_tank vref fb_tank xl_tank a_tank vref vref nb_tank gref_tank ncas_tank ncas1_tank pcas1_tank pcas_tank qp_tank qn_tank en enb_tank vdd_tank 0 buffer
 XRl_tanka xl_tank xml_tank 0 rppd w=1u l=38.65u b=0
 XRl_tankb xml_tank vref 0 rppd w=1u l=38.65u b=0
-XRl_tankc xl_tank pin_tank 0 rppd w=3u l=0.84u b=0
+XRl_tankc xl_tank pin_tank 0 rppd w=2u l=1.32u b=0
 cl_tank pin_tank vref 10p
 lbreak_tank xl_tank fb_tank 1G
 cbreak_tank fb_tank inj_tank 1

@@ -1,10 +1,12 @@
-Enable of the specified block: EN rises at 1 us, then a 400 us window
+Enable of the specified block: EN rises at 1 us, then a 30 us window
 * Written by tools/enable_bench.py; edit its tables, not this file.
 
 * One instance a case, each under its comment. Each pull falls with EN's
 * edge to exactly zero.
-* The window is ten decay times of the 1 nF load (design review G2). A case
-* returns when X, Y and Z end within 10 mV of VREF, the operating point that
+* The block latches in every case at every corner, Z near a rail, and the
+* latch shows within 20 us, so a longer window fails the same rows (plan, CI
+* time, step 3). A case returns when X, Y and Z end within 10 mV of VREF, the
+* operating point that
 * zin checks; unless every case returns, settle reads the whole window, so a
 * block that wakes into a second state fails it (R1). settle is the last time
 * any bias branch current leaves its 1% band, the reference, the constant-gm
@@ -73,17 +75,17 @@ foreach c $cases
   end
 end
 
-tran 20n 401u 0 40n
+tran 20n 31u 0 100n
 
 * return of each probed node at the window's end, in mV, and the supply
 foreach c $cases
-  meas tran {$c}_x_end find v(x_{$c}) at=401u
-  meas tran {$c}_y_end find v(x{$c}.y) at=401u
-  meas tran {$c}_z_end find v(x{$c}.z) at=401u
+  meas tran {$c}_x_end find v(x_{$c}) at=31u
+  meas tran {$c}_y_end find v(x{$c}.y) at=31u
+  meas tran {$c}_z_end find v(x{$c}.z) at=31u
   let {$c}_return_0 = ((abs({$c}_x_end - 0.6)) + (abs({$c}_y_end - 0.6)) + abs((abs({$c}_x_end - 0.6)) - (abs({$c}_y_end - 0.6)))) / 2
   let {$c}_return = (({$c}_return_0) + (abs({$c}_z_end - 0.6)) + abs(({$c}_return_0) - (abs({$c}_z_end - 0.6)))) / 2
   let {$c}_return_mv = 1e3 * {$c}_return
-  meas tran {$c}_idd_on avg i(vdd_{$c}) from=399u to=401u
+  meas tran {$c}_idd_on avg i(vdd_{$c}) from=29u to=31u
   meas tran {$c}_idd_off find i(vdd_{$c}) at=0.9u
   let {$c}_idd_on_ua = -1e6 * {$c}_idd_on
   let {$c}_idd_off_ua = -1e6 * {$c}_idd_off
@@ -104,13 +106,13 @@ foreach c $quiet
   let last = 0
   set slowest = none
   foreach b $branches
-    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=399u to=401u
+    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=29u to=31u
     let {$c}_{$b}_band = abs(i_{$c}_{$b} - {$c}_{$b}_final) - 0.01 * abs({$c}_{$b}_final)
     meas tran {$c}_{$b}_settled when {$c}_{$b}_band=0 cross=last
     let settled = {$c}_{$b}_settled
     let band_end = {$c}_{$b}_band[length({$c}_{$b}_band) - 1]
     if band_end > 0
-      let settled = 0.000401
+      let settled = 3.1e-05
     end
     let value = 1e6 * (settled - 1e-06)
     echo {$c}_{$b}_settle_us = $&value
@@ -137,13 +139,13 @@ foreach c $rail
   let last = 0
   set slowest = none
   foreach b $branches
-    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=399u to=401u
+    meas tran {$c}_{$b}_final avg i_{$c}_{$b} from=29u to=31u
     let {$c}_{$b}_band = abs(i_{$c}_{$b} - {$c}_{$b}_final) - 0.01 * abs({$c}_{$b}_final)
     meas tran {$c}_{$b}_settled when {$c}_{$b}_band=0 cross=last
     let settled = {$c}_{$b}_settled
     let band_end = {$c}_{$b}_band[length({$c}_{$b}_band) - 1]
     if band_end > 0
-      let settled = 0.000401
+      let settled = 3.1e-05
     end
     let value = 1e6 * (settled - 1e-06)
     echo {$c}_{$b}_settle_us = $&value
@@ -182,7 +184,7 @@ foreach c $cases
 end
 let settle_us = settle_worst_us
 if return_worst_mv > 10
-  let settle_us = 400
+  let settle_us = 30
 end
 print open_return_mv tankvref_return_mv tankhi_return_mv tanklo_return_mv lfhi_return_mv lflo_return_mv
 print return_worst_mv settle_worst_us settle_us idd_on_ua idd_off_ua

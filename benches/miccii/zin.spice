@@ -41,9 +41,12 @@ xres ra rb vref vref vref vref 0 miccii_resistors
 vra ra 0 {vref + 0.05}
 vrb rb 0 {vref - 0.05}
 
-* C: the capacitor cell driven at its top plate
-xcap ct vref 0 capacitor
+* C: the capacitor cell driven at its top plate, read as the current out
+* of its bottom plate, so that a plate's capacitance to the substrate,
+* which lands on Z or Y in the block and not between them, stays out of C
+xcap ct cb 0 capacitor
 vct ct 0 dc {vref} ac 1
+vcb cb vref 0
 
 .control
 op
@@ -80,7 +83,7 @@ let beta_re = real(beta_ac)
 meas ac beta find beta_re at=10k
 let gz_ac = real(-i(vzg)) * 1e6
 meas ac gz_us find gz_ac at=10k
-let c_ac = imag(-i(vct)) / omega * 1e12
+let c_ac = imag(i(vcb)) / omega * 1e12
 meas ac c_pf find c_ac at=1Meg
 .endc
 .end

@@ -1,5 +1,5 @@
-* differential-difference amplifier with class-A output and sink chain
-.subckt buffer p1 n1 fb x a vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd vss
+* differential-difference amplifier with class-A output, sink chain and the copy's replica of the output device
+.subckt buffer p1 n1 fb x a r vref nb gref ncas ncas1 pcas1 pcas qp qn en enb vdd vss
 M1 dm p1 t1 vss sg13_lv_nmos w=8u l=1u ng=1
 M2 da n1 t1 vss sg13_lv_nmos w=8u l=1u ng=1
 M3 dm fb t2 vss sg13_lv_nmos w=8u l=1u ng=1
@@ -26,4 +26,6 @@ M21 qn qp vdd vdd sg13_lv_pmos w=2.4u l=1u ng=1
 M22 qn qn vss vss sg13_lv_nmos w=1.2u l=1u ng=1
 M23 qn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 M24 qp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+M25 ro a vdd vdd sg13_lv_pmos w=8u l=0.5u ng=5
+M26 r pcas ro vdd sg13_lv_pmos w=8u l=1u ng=5
 .ends

@@ -1,7 +1,5 @@
-* current copy of the specified conveyor: a 5:11 mirror pulls 2.2 times the output current from z
-.subckt copy_miccii a z ncas pb pcas enb vdd vss
-M1 ro a vdd vdd sg13_lv_pmos w=8u l=0.5u ng=5
-M2 r pcas ro vdd sg13_lv_pmos w=8u l=1u ng=5
+* current copy of the specified conveyor: a 5:11 mirror pulls 2.2 times the replica current from z
+.subckt copy_miccii r z ncas pb pcas enb vdd vss
 M3 r ncas dn vss sg13_lv_nmos w=12u l=3u ng=5
 M4 dn r vss vss sg13_lv_nmos w=8u l=2u ng=5
 M5 z ncas zn vss sg13_lv_nmos w=26.4u l=3u ng=11

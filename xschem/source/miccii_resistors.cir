@@ -5,5 +5,5 @@ R2 r1b r1m b rppd w=1u l=38.65u b=0
 R3 r2a r2b b rppd w=1u l=38.65u b=0
 R4 b b b rppd w=1u l=38.65u b=0
 R5 b b b rppd w=1u l=38.65u b=0
-R6 pina pinb b rppd w=3u l=0.84u b=0
+R6 pina pinb b rppd w=2u l=1.32u b=0
 .ends

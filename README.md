@@ -8,6 +8,8 @@ A grounded inductor of 0.8 mH for 1.2 V sensor front ends on the open IHP SG13G2
 |---|---|
 | `make` | builds every layout, netlist and view from source and signs off every block |
 | `make test` | runs our own tests and then `make` |
+| `make cells` | draws the specified block's cells from layout/miccii.tcl into build/gds |
+| `make pictures` | renders those cells from their GDS into doc/pictures |
 | `make headroom` | prints VDS - VDSAT of every conveyor device at the extreme corners |
 | `make benches` | writes both enable benches from the case and branch tables in tools/enable_bench.py |
 | `make attempts` | applies each recorded attempt to stabilise the specified block to a copy of the tree and runs its ringdown bench |
@@ -29,13 +31,13 @@ The build needs Magic 8.3, ngspice, xschem 3.4, KLayout with its Python module (
 | folder | holds |
 |---|---|
 | lib/ | the primitive library, a Tcl package for Magic, and the EXTBlock pass for rppd |
-| layout/ | scripts that build cells from the library |
+| layout/ | scripts that build the primitive samples and the block cells from the library |
 | xschem/ | schematics and symbols, written by tools/schematic.py from the cell descriptions in xschem/source/ |
 | benches/ | ngspice decks for sign-off and their post script |
 | analysis/ | the hand analysis, the stability study and the Tcl model |
-| tools/ | our own layout checks, the schematic writer, the enable bench writer and the settle tables |
+| tools/ | our own layout checks, the wiring and run time readers, the cell pictures, the schematic writer, the enable bench writer and the settle tables |
 | signoff/ | configurations, the copied limits and the pending list |
-| doc/ | the primitives, the conveyor, the analysis, the stability study and the design review table |
+| doc/ | the primitives, the conveyor, the block layout, the analysis, the stability study and the design review table |
 | tests/ | own tests, with cases/ for inputs we write and fixtures/ for files taken from elsewhere |
 
 Everything under build/ is made by `make`. The files signoff/*.limits.toml are copies of the specification and are never edited.
