@@ -106,32 +106,32 @@ enable      10.9            11.8              1.1
 ==========  ==============  ================  ========
 
 ringdown and enable run the top cell, which has no layout yet, and its cells' extraction costs them little; zin also runs three conveyors of its own.
-The sign-off run of the block took 26.5 CPU-minutes, conveyor 8.0, zin 6.9, ringdown 5.5 and enable 4.1 (run folder times, tools/run_times.py).
+In the clean-clone CI run of this change the block's benches took 20.8 CPU-minutes, conveyor 7.5, zin 5.9, ringdown 5.4 and enable 2.0 (run folder times, tools/run_times.py).
 Against the 31 CPU-minutes of the last landing, the enable bench's window fell from 400 to 30 us: the block latches in every case at every corner, which shows within 20 us (plan, CI time, step 3).
 
 The conveyor after extraction
 -----------------------------
 
-The conveyor bench runs on conveyor_miccii's extracted netlist at all 13 corners in ``signoff run signoff/miccii_inductor.toml``, and only in that configuration.
+The conveyor bench runs on conveyor_miccii's extracted netlist at all 13 corners in ``signoff run signoff/miccii_inductor.toml``, and only in that configuration; the figures are those of the clean-clone CI run of this change.
 The schematic figures come from ``signoff sim signoff/miccii_inductor.toml conveyor --schematic``.
 Each figure is the row's worst over the corners.
 
 ==============================  ============  =====================  =====================  ======
 row                             limit         schematic              extracted              moved
 ==============================  ============  =====================  =====================  ======
-conveyor_loop_phase_margin      >= 60 deg     59.11 ss_cold_rcmin    58.67 ff_cold_rcmin    -0.7%
-conveyor_tank_phase_margin      >= 45 deg     12.55 ss_cold_rcmin    12.89 ss_cold_rcmin    +2.7%
+conveyor_loop_phase_margin      >= 60 deg     59.11 ss_cold_rcmin    58.64 ff_cold_rcmin    -0.8%
+conveyor_tank_phase_margin      >= 45 deg     12.55 ss_cold_rcmin    12.91 ss_cold_rcmin    +2.9%
 conveyor_miccii_alpha           1.07 to 1.13  1.114 ss_cold_rcmax    1.114 ss_cold_rcmax    0.0%
 conveyor_miccii_alpha_low       1.07 to 1.13  1.112 ss_cold_rcmax    1.112 ss_cold_rcmax    0.0%
 conveyor_miccii_alpha_high      1.07 to 1.13  1.115 ss_cold_rcmax    1.115 ss_cold_rcmax    0.0%
 alpha_phase_1m                  +-1 deg       -1.08 ff_hot_rcmin     -1.235 ff_hot_rcmin    -14.3%
 alpha_phase_5m                  +-3 deg       -5.166 ff_hot_rcmin    -5.85 ff_hot_rcmin     -13.2%
-alpha_bandwidth                 >= 100 MHz    28.15 ss_cold_rcmax    27.82 ss_cold_rcmax    -1.2%
+alpha_bandwidth                 >= 100 MHz    28.15 ss_cold_rcmax    27.85 ss_cold_rcmax    -1.1%
 beta                            0.97 to 1.00  0.9989 ff_cold_rcmax   0.9989 ff_cold_rcmax   0.0%
-beta_bandwidth                  >= 45 MHz     38.37 ff_hot_rcmax     45.37 ff_hot_rcmax     +18.2%
+beta_bandwidth                  >= 45 MHz     38.37 ff_hot_rcmax     45.48 ff_hot_rcmax     +18.5%
 gz                              <= 3 uS       0.6124 ss_cold_rcmin   0.6096 ss_cold_rcmin   -0.5%
 rx                              <= 50 Ohm     238.1 ff_hot_rcmax     186.6 ff_hot_rcmax     -21.7%
-cy                              <= 100 fF     41.06 ff_hot_rcmax     50.52 ff_hot_rcmax     +23.1%
+cy                              <= 100 fF     41.06 ff_hot_rcmax     50.54 ff_hot_rcmax     +23.1%
 idd_off                         <= 1 uA       1.867 ff_hot_rcmin     1.863 ff_hot_rcmin     -0.2%
 idd_on                          <= 140 uA     136.7 ff_hot_rcmin     135.8 ff_hot_rcmin     -0.6%
 ==============================  ============  =====================  =====================  ======
@@ -144,7 +144,7 @@ The block with its cells extracted
 
 Until the top cell has a layout, signoff runs the block's rows on its schematic with the laid-out cells extracted.
 The zin bench now reads C as the current out of the capacitor cell's bottom plate: read at the driven top plate, as before, it took in the top plate's 23.6 fF to the substrate, which in the block lands on Z and not between Z and Y, and lp_model read 0.8976 at ss_hot_rcmin against the 0.9 limit.
-Each figure is the row's worst over 13 corners or 30 samples, from ``signoff sim signoff/miccii_inductor.toml zin --schematic`` and ``signoff run signoff/miccii_inductor.toml``.
+Each figure is the row's worst over 13 corners or 30 samples, from ``signoff sim signoff/miccii_inductor.toml zin --schematic`` and from ``signoff run signoff/miccii_inductor.toml`` in the clean-clone CI run of this change.
 
 ========  ============  ==========================  ==========================
 row       limit         schematic                   cells extracted
@@ -152,13 +152,14 @@ row       limit         schematic                   cells extracted
 lp_model  0.9 to 1.1    0.9258 ff_hot_rcmax         0.9168 ss_hot_rcmin
 rp        >= 0          32.99 kOhm ss_cold_rcmin    33.30 kOhm ss_cold_rcmin
 ql        >= 5          9.575 ss_cold_rcmax         9.706 ss_cold_rcmax
-mc_rp     >= 0          44.67 kOhm sample 20        45.22 kOhm sample 30
-mc_ql     >= 5          9.841 sample 20             10.11 sample 29
+mc_rp     >= 0          44.67 kOhm sample 20        44.24 kOhm sample 15
+mc_ql     >= 5          9.841 sample 20             9.995 sample 18
 phase     >= 60 deg     62.46 ff_cold_rcmin         62.61 ff_cold_rcmin
 passive   <= 90 deg     88.47 ff_hot_rcmax          87.42 ff_hot_rcmax
 ========  ============  ==========================  ==========================
 
 lp_model keeps the least margin, 0.017 at ss_hot_rcmin, where the cells' wiring lowers the block's Lp by about 1% against the model.
+The mismatch samples draw one deviation a device, so once the cells are extracted each finger and dummy takes its own draw, and a change in a cell's device list reorders them: adding the two dummies of the bias's resistor array moved single samples of mc_rp by up to 36%, while the worst moved from 45.2 to 44.2 kOhm.
 
 What is left
 ------------

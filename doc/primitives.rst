@@ -79,7 +79,7 @@ Capacitor columns of units under 2.8 um stand further apart, so that their TopMe
 The capacitor array's dummy sets the side of its dummy units across the ring and defaults to w.
 A side dummy is then dummy by w and a corner dummy is dummy by dummy, so each outer unit still has a dummy along its whole edge.
 The floor of 2.04 um keeps the corner dummies' TopMetal1 strips at the 1.64 um of TM1.a.
-With dummies of 2.04 um the block's 4 by 4 units of 9.08 um take 2783.6 um2 with their ring, and their extracted capacitance at tt lies within 0.05 fF of capacitors_block's.
+With dummies of 2.04 um the block's 4 by 4 units of 9.08 um (doc/layout.rst) keep their extracted capacitance at tt within 0.05 fF of capacitors_block's, by a short ngspice deck on both extracted netlists that is not in the repository.
 
 ``make draw SEED=N`` draws 34 random sizes over these ranges (layout/draw.tcl) and runs drc, lvs and pex on them.
 It is a score and gates nothing.
@@ -109,7 +109,7 @@ Every net on more than one track, and every port, gets one Metal3 riser at its o
 Rail tracks run out to their ring and take a Via1 there, so the rings carry ground and supply.
 Risers keep clear of the capacitors' via stacks.
 The block is flattened, so that lib/extblock.py merges the EXTBlock of neighbouring resistors.
-``assemble`` places blocks side by side at given heights and joins each net with one Metal4 trunk across its port risers, lengthening the risers to the trunk, which no other riser can meet since each has its own x in its block.
+``assemble`` places blocks side by side, or one above the one before, and joins each net with one Metal4 trunk across its port risers, lengthening the risers to the trunk, which no other riser can meet since each has its own x in its block, and refuses a trunk for which a riser would have to pass through another block.
 
 Sample cells
 ------------

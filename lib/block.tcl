@@ -573,9 +573,9 @@ proc primitives::assemble {cell children ports} {
         lassign $level y left right items
         paint_box metal4 $left $y $right [expr {$y + 0.3}]
         foreach item $items {
-            lassign $item spine low high
-            paint_box via3 $spine $y [expr {$spine + 0.3}] [expr {$y + 0.3}]
-            paint_box metal3 $spine [expr {min($low, $y)}] [expr {$spine + 0.3}] [expr {max($high, $y + 0.5)}]
+            lassign $item riser low high
+            paint_box via3 $riser $y [expr {$riser + 0.3}] [expr {$y + 0.3}]
+            paint_box metal3 $riser [expr {min($low, $y)}] [expr {$riser + 0.3}] [expr {max($high, $y + 0.5)}]
         }
     }
 
