@@ -53,7 +53,7 @@ conveyor_miccii     23,259      237    doc/pictures/conveyor_miccii.png
 
 The conveyor is 190.6 by 122.0 um, and about half of it is empty: the bias is nearly twice as tall as the buffer and three times as tall as the copy, and every row of a cell is as wide as the cell's widest.
 The parts sum to 12,491 um2.
-Stacking the copy above the buffer, where its Z mirror would meet the replica's row, was tried with ``assemble``'s placement above the previous cell and left out, because no one Metal4 trunk can then join the rails of both cells: neither cell's riser may pass through the other.
+Stacking the copy above the buffer, where its Z mirror would meet the replica's row, was tried with a placement above the previous cell in ``assemble`` and left out, because no one Metal4 trunk can then join the rails of both cells: neither cell's riser may pass through the other. The placement went with it.
 The capacitor's dummy ring is 2.04 um deep, the least the primitive draws clean, which saved 1,684 um2 against dummies of the active units' size.
 
 The placement of the top cell and its 15,000 um2 row are issue 18.

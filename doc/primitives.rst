@@ -109,7 +109,7 @@ Every net on more than one track, and every port, gets one Metal3 riser at its o
 Rail tracks run out to their ring and take a Via1 there, so the rings carry ground and supply.
 Risers keep clear of the capacitors' via stacks.
 The block is flattened, so that lib/extblock.py merges the EXTBlock of neighbouring resistors.
-``assemble`` places blocks side by side, or one above the one before, and joins each net with one Metal4 trunk across its port risers, lengthening the risers to the trunk, which no other riser can meet since each has its own x in its block, and refuses a trunk for which a riser would have to pass through another block.
+``assemble`` places blocks side by side and joins each net with one Metal4 trunk across its port risers, lengthening the risers to the trunk, which no other riser can meet since each has its own x in its block.
 
 Sample cells
 ------------

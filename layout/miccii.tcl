@@ -95,9 +95,8 @@ proc cells::bias {} {
 }
 
 # Conveyor: bias, buffer and copy side by side, and the cancelling
-# capacitor in a ring of its own at the left. With the copy above the
-# buffer no one trunk could join the rails of both, since neither riser may
-# pass through the other cell.
+# capacitor in a ring of its own at the left (doc/layout.rst gives why the
+# copy does not stand above the buffer).
 proc cells::conveyor_miccii {} {
     set cell conveyor_miccii
     set d [description $cell]

@@ -180,7 +180,7 @@ proc primitives::row_units {description groups order dummies dummy_net} {
 proc primitives::block {cell rows args} {
     variable build
     variable row_track
-    lassign $row_track height pitch
+    lassign $row_track height
     set options [dict merge {ports {} ground vss supply vdd clearance 0.6 width 0.36} $args]
     foreach key [dict keys $options] {
         if {$key ni {ports ground supply clearance width}} {
@@ -437,74 +437,51 @@ proc primitives::block {cell rows args} {
         labels $labels keepout $keepout]
 }
 
-# Assembly: child blocks side by side, or one above the one before, and one
-# Metal4 trunk a net across the port risers it joins, with Via3 at each and
-# the risers lengthened to reach it. Each trunk takes the free level that
-# needs the least lengthening without a riser entering another child, clear
-# of the capacitors' via stacks, which land on Metal4, and of trunks it
-# overlaps.
+# Assembly: child blocks side by side, bottoms aligned, and one Metal4
+# trunk a net across the port risers it joins, with Via3 at each and the
+# risers lengthened to reach it. Each trunk takes the free level that needs
+# the least lengthening, clear of the capacitors' via stacks, which land on
+# Metal4, and of trunks it overlaps. A lengthened riser stays within its
+# own block's width, where no other block stands.
 #
-# children: list of {block result, nets in the order of its ports,
-# ?above?}.
+# children: list of {block result, nets in the order of its ports}.
 proc primitives::assemble {cell children ports} {
     variable build
     set gap 1.0
     set right 0.0
     set placed {}
     set keepout {}
-    set boxes {}
     set bottom 1e9
     set top -1e9
     foreach child $children {
-        lassign $child result nets place
+        lassign $child result nets
         if {[llength $nets] != [llength [dict get $result ports]]} {
             error "assemble $cell: [dict get $result cell] has ports '[dict get $result ports]', given nets '$nets'"
         }
         lassign [dict get $result bbox] x1 y1 x2 y2
-        switch -- $place {
-            "" {
-                set offset [expr {$right - $x1}]
-                set lift 0.0
-            }
-            above {
-                if {[llength $boxes] == 0} {
-                    error "assemble $cell: [dict get $result cell] has no child below it"
-                }
-                lassign [lindex $boxes end] bx1 - - by2
-                set offset [expr {$bx1 - $x1}]
-                set lift [expr {$by2 + $gap - $y1}]
-            }
-            default {
-                error "assemble $cell: unknown placement '$place'"
-            }
-        }
-        set box [list [expr {$x1 + $offset}] [expr {$y1 + $lift}] [expr {$x2 + $offset}] [expr {$y2 + $lift}]]
-        lappend boxes $box
-        lappend placed [dict create result $result nets $nets offset $offset lift $lift]
-        set right [expr {max($right, [lindex $box 2] + $gap)}]
-        set bottom [expr {min($bottom, [lindex $box 1])}]
-        set top [expr {max($top, [lindex $box 3])}]
+        set offset [expr {$right - $x1}]
+        lappend placed [dict create result $result nets $nets offset $offset]
+        set right [expr {$x2 + $offset + $gap}]
+        set bottom [expr {min($bottom, $y1)}]
+        set top [expr {max($top, $y2)}]
         foreach keep [dict get $result keepout] {
             lassign $keep kx1 ky1 kx2 ky2
-            lappend keepout [list [expr {$kx1 + $offset}] [expr {$ky1 + $lift}] [expr {$kx2 + $offset}] [expr {$ky2 + $lift}]]
+            lappend keepout [list [expr {$kx1 + $offset}] $ky1 [expr {$kx2 + $offset}] $ky2]
         }
     }
-    set x $right
 
-    # Pins: each port's riser, on its parent net, with its span and child
+    # Pins: each port's riser, on its parent net, with its span
     set pins {}
-    foreach item $placed index [lsearch -all $placed *] {
+    foreach item $placed {
         set risers [dict get $item result pins]
-        set lift [dict get $item lift]
         foreach port [dict get $item result ports] net [dict get $item nets] {
             if {![dict exists $risers $port]} {
                 error "assemble $cell: [dict get $item result cell] has no riser for port $port"
             }
             lassign [dict get $risers $port] x low high
-            dict lappend pins $net [list [expr {$x + [dict get $item offset]}] [expr {$low + $lift}] [expr {$high + $lift}] $index]
+            dict lappend pins $net [list [expr {$x + [dict get $item offset]}] $low $high]
         }
     }
-    set x $right
 
     # Trunk levels, the nets with the most pins first
     set order {}
@@ -523,23 +500,12 @@ proc primitives::assemble {cell children ports} {
         set cost 1e9
         for {set y [expr {$bottom + 0.6}]} {$y + 0.3 <= $top - 0.3} {set y [expr {$y + 0.6}]} {
             set length 0.0
-            set clear 1
             foreach item $items {
-                lassign $item px low high own
+                lassign $item - low high
                 set length [expr {$length + max(0, $low - $y, $y + 0.5 - $high)}]
-
-                # A lengthened riser must not enter another child
-                set from [expr {min($low, $y)}]
-                set to [expr {max($high, $y + 0.5)}]
-                foreach box $boxes index [lsearch -all $boxes *] {
-                    if {$index == $own} continue
-                    lassign $box bx1 by1 bx2 by2
-                    if {$px > $bx1 - 0.3 && $px < $bx2 + 0.3 && $from < $by2 + 0.3 && $to > $by1 - 0.3} {
-                        set clear 0
-                    }
-                }
             }
-            if {!$clear || $length >= $cost} continue
+            if {$length >= $cost} continue
+            set clear 1
             foreach box [concat $keepout $used] {
                 lassign $box bx1 by1 bx2 by2
                 if {$x1 < $bx2 + 0.3 && $x2 > $bx1 - 0.3 && $y < $by2 + 0.3 && $y + 0.3 > $by1 - 0.3} {
@@ -565,9 +531,8 @@ proc primitives::assemble {cell children ports} {
     }
     foreach item $placed {
         set offset [snap [dict get $item offset]]
-        set lift [snap [dict get $item lift]]
-        box values ${offset}um ${lift}um ${offset}um ${lift}um
-        getcell [dict get $item result cell] child 0 0 parent ${offset}um ${lift}um
+        box values ${offset}um 0um ${offset}um 0um
+        getcell [dict get $item result cell] child 0 0 parent ${offset}um 0um
     }
     dict for {net level} $levels {
         lassign $level y left right items
@@ -604,5 +569,5 @@ proc primitives::assemble {cell children ports} {
     }
     puts $channel ".ends $cell"
     close $channel
-    return [dict create cell $cell ports $ports labels $labels bbox [list 0 $bottom $x $top]]
+    return [dict create cell $cell ports $ports labels $labels bbox [list 0 $bottom $right $top]]
 }
