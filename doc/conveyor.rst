@@ -135,7 +135,7 @@ Switching the gate lines of the copies' constant parts released B's sink well be
 Steering B's whole copy into VREF through a transmission gate at its output put the gate's resistance in series with the copy, which at ss -40 C, where neither device of the gate is well on, moved B's alpha by 1% and its high-frequency response.
 Transmission gates from the shared lines to B's sink and cascode, with parking switches, settled within 0.37 us, but with rdy half way the gate and its parking switch both conduct and pull the shared line.
 While the detector also watched the shared PMOS cascode line this gave the operating point a second solution with rdy low, which ngspice found in the zin bench at tt with B's copy off, and without that check ngspice still reached the operating point at ss_cold_rcmin only through its transient fallback.
-The lines of B's own carry no current from the shared lines, so no such loop remains.
+The lines of B's own carry no current from the shared lines, but one loop remains: the detector has no hysteresis, and under mismatch at ff -40 C r can settle at the inverter's threshold, where the charging of B's own lines as rdy rises lifts r back over it, so rdy toggles for as long as EN is high.
 
 The specified block's copy is not held: its loop has a real right-half-plane pole whatever its start (doc/stability.rst), and the ready lines of its bias are left unconnected.
 

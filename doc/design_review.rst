@@ -187,7 +187,7 @@ Third round: large signals, layout and budgets
 ----------------------------------------------
 
 The third round covered large signals in the gyrator, the block layout and the CI time.
-Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
+Rows L1 to L6 concern limits and mode changes, L7, from issue 31, the ready detector, and B1 to B3 the budgets.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +240,11 @@ Rows L1 to L6 concern limits and mode changes, and B1 to B3 the budgets.
      - The gyrator's follower compares X with Y in an NMOS and a PMOS pair side by side, and a clamp keeps its first-stage output from slewing to VDD while X sits below the floor; the floor itself stays.
      - The conveyor bench prints the output range (stretch rows conveyor_a_x_low and conveyor_a_x_high and B's), 0.355 to 0.395 V at the low end over the corners.
        The enable and overload cases with X at each rail return at 13 corners, and so does the wake study from 0, 0.3, 0.9 and 1.2 V (doc/inductor.rst, Large signals).
+   * - L7
+     - Under mismatch at ff -40 C the gyrator's ready detector, which has no hysteresis, can toggle rdy while EN is high, which AC at tt cannot show.
+     - serious
+     - None yet.
+     - Pending row inductor:spec:mc_ql (doc/inductor.rst, Results).
    * - B1
      - The gyrator's parts drawn with the primitives sum to 12,478 um2 and pack into 14,394 um2 before routing, which leaves about 600 um2 against the 15,000 um2 row.
      - serious

@@ -16,15 +16,17 @@ When EN rises the hold stays closed, and B's copy stays off, until the bias's re
 Each conveyor's buffer is the gyrator's own follower (doc/conveyor.rst, The gyrator's follower): an NMOS and a PMOS pair side by side on the error between X and Y, and a clamp on the output device's gate, so that the loop keeps its gain over X's whole start-up and overload swing (Large signals, below).
 The two conveyors share one bias generator, so the block is built from the sub-cells (bias, two followers, copy_minus, copy_plus and the two cancelling capacitors) rather than from the conveyor cells, which the benches still use to measure alpha and beta apart.
 
-=======  =========  ======================================
+=======  =========  ==================================================================================
 pin      direction  function
-=======  =========  ======================================
+=======  =========  ==================================================================================
 x        inout      inductor terminal
-vref     input      inductor ground, 0.6 V, low impedance
+vref     input      inductor ground, 0.6 V, from a source whose impedance up to 5 MHz is well below the
+                    pin resistor's, because the figures hold with an ideal source and a series
+                    resistance at VREF can turn Rp negative
 en       input      enable, 1.2 V logic, high is on
 vdd      supply     1.2 V
 vss      supply     0 V, also the substrate
-=======  =========  ======================================
+=======  =========  ==================================================================================
 
 With gains alpha and beta in both conveyors, Cn and Gn at N and GL = 1/RL at xi, the admittance inside the pin resistor is GL + alphaA betaA alphaB betaB G^2/(s (C + Cn) + Gn), so Lp = (C + Cn)/(G^2 times the magnitude of alphaA betaA alphaB betaB).
 analysis/model.tcl (``tclsh analysis/model.tcl gyrator ...``) evaluates it with the pin resistor, as analysis/cores.py does, and benches/gyrator_model.py hands it the zin bench's figures for lp_model.
@@ -74,12 +76,12 @@ No layout exists yet, so each row's layout item stays pending.
      - 5.6
    * - mc_rp
      - 0 kOhm or more, 30 samples
-     - 67.0 kOhm, tt sample 10
+     - 67.0 kOhm, tt sample 10, samples at tt alone
      - 67.0 kOhm
    * - mc_ql
      - 5 or more, 30 samples
-     - 12.4, tt sample 5
-     - 7.4
+     - 12.4, tt sample 5, samples at tt alone
+     - 7.4 at tt, missed at ff -40 C
    * - phase
      - 60 deg or more
      - 65.7 deg at ff_hot_rcmin
@@ -108,6 +110,9 @@ No layout exists yet, so each row's layout item stays pending.
      - 10 mV or less, overload cases included
      - 0.0052 mV at ss_cold_rcmax
      - 9.99 mV
+
+mc_ql is missed on the schematic at ff -40 C under mismatch, where the ready line can toggle for as long as EN is high (doc/conveyor.rst, Start-up and start order), and the block is then no inductor.
+The mc rows read AC at the operating point, which cannot show a line that toggles.
 
 Every case of the enable bench returns at every corner, so idd_on is read in the last 2 us of the window with X back at its operating point.
 The enable deck runs with a charge tolerance 100 times below ngspice's default, without which its transient stopped with "timestep too small" soon after EN rose at 8 corners of an earlier tree.
@@ -271,7 +276,7 @@ Attempt 6, full tails and no clamp, returned from 10 pF at every corner, which t
 The clamp ends that, and the tree's follower returns in every case of the bench at every corner.
 Attempt 7 answers the follower's one weakness, its high-frequency margin: degeneration halves each pair's transconductance at the same current, so the crossing falls to the buffer's and the margin rises to 60 to 74 deg, while the slew stays.
 But in ``signoff run signoff/inductor.toml`` on that design passive missed at ss_hot_rcmin, which we read as the lower bandwidth's lag at 5 MHz, settle missed at five corners, up to 2.85 us at ss_hot_rcmin, and beta fell to 0.971 at ff_hot_rcmin, which we put down to the closer clamp's leakage, 0.14 uA into the gate there in an operating-point probe.
-With the three attempts of this issue recorded, we keep the undegenerated follower, which meets every binding row on the schematic and returns from every state we tried, and list its high-frequency margin as open (Results, above).
+With the three attempts of this issue recorded, we keep the undegenerated follower, which meets every binding row on the schematic but mc_ql at ff -40 C and returns from every state we tried, and list that miss and its high-frequency margin as open (Results, above).
 
 Wake study
 ~~~~~~~~~~
@@ -335,5 +340,6 @@ Not done yet
 
 - A follower whose loop keeps 60 deg of phase margin and whose gyrator keeps Re(Yin) positive above the band while it still returns from every overload (Results, above).
 - The fault startup_removed as a [[fault]] of signoff/inductor.toml, within CI's time.
+- A ready detector that cannot toggle while EN is high, under mismatch at ff -40 C too (Results, above).
 - A bias whose operating point ngspice finds without the 1 pS node shunt that both configurations now set.
 - The layout, and with it every row's layout item.

@@ -143,11 +143,13 @@ The block with its cells extracted
 ----------------------------------
 
 Until the top cell has a layout, signoff runs the block's rows on its schematic with the laid-out cells extracted.
+The zin bench holds Z at VREF for the operating point (doc/stability.rst, The operating point), so these figures are linearised about an equilibrium held at Z that the block leaves at every corner.
+In the latched state that the block keeps, lp_model, ql and phase are missed at every corner and passive at some, so every row below stays pending.
 The zin bench now reads C as the current out of the capacitor cell's bottom plate: read at the driven top plate, as before, it took in the top plate's 23.6 fF to the substrate, which in the block lands on Z and not between Z and Y, and lp_model read 0.8976 at ss_hot_rcmin against the 0.9 limit.
 Each figure is the row's worst over 13 corners or 30 samples, from ``signoff sim signoff/miccii_inductor.toml zin --schematic`` and from ``signoff run signoff/miccii_inductor.toml`` in the clean-clone CI run of this change.
 
 ========  ============  ==========================  ==========================
-row       limit         schematic                   cells extracted
+row       limit         schematic, Z held           cells extracted, Z held
 ========  ============  ==========================  ==========================
 lp_model  0.9 to 1.1    0.9258 ff_hot_rcmax         0.9168 ss_hot_rcmin
 rp        >= 0          32.99 kOhm ss_cold_rcmin    33.30 kOhm ss_cold_rcmin
@@ -158,7 +160,7 @@ phase     >= 60 deg     62.46 ff_cold_rcmin         62.61 ff_cold_rcmin
 passive   <= 90 deg     88.47 ff_hot_rcmax          87.42 ff_hot_rcmax
 ========  ============  ==========================  ==========================
 
-lp_model keeps the least margin, 0.017 at ss_hot_rcmin, where the cells' wiring lowers the block's Lp by about 1% against the model.
+About the held equilibrium lp_model comes closest to its limit, 0.017 from it at ss_hot_rcmin, where the cells' wiring lowers the block's Lp by about 1% against the model.
 The mismatch samples draw one deviation a device, so once the cells are extracted each finger and dummy takes its own draw, and a change in a cell's device list reorders them: adding the two dummies of the bias's resistor array moved single samples of mc_rp by up to 36%, while the worst moved from 45.2 to 44.2 kOhm.
 
 What is left
