@@ -111,7 +111,7 @@ No layout exists yet, so each row's layout item stays pending.
      - 0.0052 mV at ss_cold_rcmax
      - 9.99 mV
 
-mc_ql is missed on the schematic at ff -40 C under mismatch, where the ready line can toggle for as long as EN is high (doc/conveyor.rst, Start-up and start order), and the block is then no inductor.
+Under mismatch at ff -40 C the ready line can toggle for as long as EN is high (doc/conveyor.rst, Start-up and start order), and the block is then no inductor.
 The mc rows read AC at the operating point, which cannot show a line that toggles.
 
 Every case of the enable bench returns at every corner, so idd_on is read in the last 2 us of the window with X back at its operating point.
